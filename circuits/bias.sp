@@ -1,0 +1,30 @@
+* Bias mirror
+* IBIAS (5 uA into the pin) sets every bias line. A unit current source is an
+* nfet_01v8 W=1 L=4 at VBN under an nfet_01v8 W=1 L=2 cascode at VBNC, or a
+* pfet_01v8 W=4 L=4 at VBP under a pfet_01v8 W=4 L=2 cascode at VBPC, and
+* carries 0.5 uA.
+
+.subckt bias AVDD AVSS IBIAS VBN VBNC VBP VBPC
+
+* input diode, ten units for 5 uA
+xn1  n1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ ten 0.5 uA units; m shares one mismatch draw, acceptable for the reference
+xn1c IBIAS VBNC n1 AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ cascode, shorter L for a low VGS
+xr1  IBIAS VBN AVSS sky130_fd_pr__res_high_po w=1 l=20 $ gate tie, carries no DC; isolates the pin from the lines
+
+* NMOS cascode gate, one unit into a long diode
+xp2  p2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+xp2c VBNC VBPC p2 AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xn2  VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=20 lifts VBNC about 0.2 V above VGS of a unit
+
+* PMOS diode, two units pulled by NMOS units
+xn3  n3 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA into the PMOS diode
+xn3c VBP VBNC n3 AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ cascode
+xp3c VBP VBPC p3 AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ cascode, keeps the diode's VSD equal to the users'
+xp3  p3 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ diode, two units
+
+* PMOS cascode gate, one unit out of a long diode
+xn4  n4 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
+xn4c VBPC VBNC n4 AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+xp4  VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, about 0.25 V more VSG than a unit
+
+.ends bias

@@ -1,0 +1,25 @@
+* Voltage-to-current converter
+
+.subckt vtoi AVDD AVSS GATE VSRC TAIL CAL VBP
+
+* gate switch, open during CAL so the comparing op-amp cannot drive the tail
+xgn    GATE calb g AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, NMOS half
+xgp    GATE CAL g AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS half
+xgoff  g CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the converter off during CAL
+xci1   calb CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+
+* converter device and degeneration
+xmc    pd g VSRC AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower inside the op-amp loop, 86 nA to 5 uA
+xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=43 $ 14 kOhm, VGEN of 70 mV gives 5 uA; same type as the loads
+
+* current limit, 6.5 uA in and 13 uA out, drops under 0.1 V below the limit
+xli    sp1 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 $ thirteen bias units
+xlo    sp2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26 $ twice the input side, so the drops match
+
+* tail mirror 1:2
+xp1    pd pd sp1 AVDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ diode, wide for a low VSG at 5 uA
+xp2a   TAIL pd sp2 AVDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output half, repeated for matching
+xp2b   TAIL pd sp2 AVDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output half
+
+.ends vtoi
