@@ -1,0 +1,1 @@
+"""oroagc measurement code."""
