@@ -29,20 +29,20 @@ xci1   calb CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
 * flipped-voltage followers, IQ = 2.5 uA each
-xm3a   YA VCP XA XA sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matched to M1, 200 um2 for offset
+xm3a   YA VCP XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M1
 xm4a   XA YA AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
 xsa    sa VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
 xsac   YA VBNC sa AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, follower loop compensation
-xm3b   YB VCREF XB XB sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matched to M2
+xm3b   YB VCREF XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M2
 xm4b   XB YB AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
 xsb    sb VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
 xsbc   YB VBNC sb AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * cross-coupled pair, wells on own sources
-xm1    DA VCP XB XB sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ Vov about 0.25 V at IQ, 200 um2
-xm2    DB VCREF XA XA sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as M1
+xm1    DA VCP XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ Vov about 0.21 V at IQ, so +-0.15 V spans u of +-0.7; 204 um2 for offset
+xm2    DB VCREF XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ same as M1
 
 * trim bias, one NMOS unit into 27 trim units
 xtbn   tbn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA

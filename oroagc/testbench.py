@@ -1,0 +1,71 @@
+"""Sources and decks that the command benches share."""
+
+from . import spice
+
+# Gain-control span about VCREF, fixed in the datasheet.
+SPAN_V = 0.15
+WORD_BITS = 5
+
+
+def code_of(figures, word):
+    bits = [figures.get(f"{word}{bit}") for bit in range(WORD_BITS)]
+    if None in bits:
+        raise spice.SimulationError(f"the calibration did not print every bit of {word}")
+    return sum((1 << bit) for bit, level in enumerate(bits) if level > 0.5)
+
+
+def supplies():
+    return ["vavdd avdd 0 {vdd}",
+            "vdvdd dvdd 0 {dvdd}",
+            "ibias avdd ibias 5u",
+            "vcm cm 0 0.9",
+            "vip vip_src cm dc 0 ac 0.5",
+            "vin vin_src cm dc 0 ac -0.5",
+            "rip vip_src vinp 1k",
+            "rin vin_src vinn 1k",
+            "vctl vctl_src 0 0.45",
+            "rctl vctl_src vctl 10k",
+            "cloadp voutp 0 2p",
+            "cloadn voutn 0 2p"]
+
+
+def core_sources(gtrim, otrim):
+    """oroagc_core with its words and CAL from logic-level sources."""
+    lines = supplies()
+    for word, code in (("gtrim", gtrim), ("otrim", otrim)):
+        for bit in range(WORD_BITS):
+            level = "{dvdd}" if code >> bit & 1 else "0"
+            lines.append(f"v{word}{bit} {word}{bit} 0 {level}")
+    lines += ["vcal cal 0 0", "vstrobe strobe 0 0",
+              "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
+              "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core"]
+    return lines
+
+
+def calibration_deck(title, stop_us, release_us=2.0):
+    """oroagc from reset, printing the frozen words and the time to DONE."""
+    root = spice.project_root()
+    lines = [f"* {title}", *spice.header_lines(),
+             f".include {root / 'circuits/oroagc_core.sp'}",
+             f".include {root / 'circuits/oroagc.sp'}",
+             f".include {spice.standard_cells()}",
+             f'.model sar_logic d_cosim(simulation="{spice.cosim_library()}")',
+             *supplies(),
+             "vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)",
+             "rclk clk_src clk 1k",
+             f"vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{dvdd}})",
+             "rrst rst_src rst_n 1k",
+             "xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc",
+             ".control", "set num_threads=1",
+             f"tran 0.5n {stop_us}u 0 0.5n",
+             "meas tran t_release when v(rst_n)=0.9 rise=1",
+             "meas tran t_done when v(done)=0.9 rise=1",
+             "let cal_time_us = (t_done - t_release) * 1e6",
+             "echo cal_time_us = $&cal_time_us"]
+    for word in ("gtrim", "otrim"):
+        for bit in range(WORD_BITS):
+            lines += [f"meas tran {word}{bit}_v find v(xdut.{word}{bit}) at={stop_us - 0.05}u",
+                      f"let {word}{bit}_b = {word}{bit}_v / v(dvdd)[0]",
+                      f"echo {word}{bit} = $&{word}{bit}_b"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
