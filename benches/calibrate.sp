@@ -1,0 +1,58 @@
+calibrate: oroagc from reset, trim words and branch balance
+.include circuits/oroagc_core.sp
+.include circuits/oroagc.sp
+.model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 5u
+
+* input at its common mode, control near zero, outputs loaded
+vcm cm 0 0.9
+rip cm vinp 1k
+rin cm vinn 1k
+vctl vctl_src 0 0.45
+rctl vctl_src vctl 10k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+
+* 1 MHz clock, reset released at 2 us
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
+rrst rst_src rst_n 1k
+
+xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
+
+.control
+set num_threads=1
+save v(rst_n) v(done) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
+tran 0.5n 13u 0 0.5n
+
+* time from reset release to DONE
+meas tran t_release when v(rst_n)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+let cal_time_us = (t_done - t_release) * 1e6
+echo cal_time_us = $&cal_time_us
+
+* branch balance from the sense resistors' own currents
+let t_untrimmed = t_release - 50n
+let t_trimmed = t_done - 20n
+meas tran ia0 find @r.xdut.xcore.xcmp.xrsa0.rbody[i] at=t_untrimmed
+meas tran ib0 find @r.xdut.xcore.xcmp.xrsb0.rbody[i] at=t_untrimmed
+meas tran ia1 find @r.xdut.xcore.xcmp.xrsa0.rbody[i] at=t_trimmed
+meas tran ib1 find @r.xdut.xcore.xcmp.xrsb0.rbody[i] at=t_trimmed
+let imbalance_untrimmed_pct = 200 * (ia0 - ib0) / (ia0 + ib0)
+let imbalance_pct = 200 * (ia1 - ib1) / (ia1 + ib1)
+echo imbalance_untrimmed_pct = $&imbalance_untrimmed_pct
+echo imbalance_pct = $&imbalance_pct
+
+* op-amp offset left after trim, 3 us after DONE
+let t_settled = t_done + 3u
+meas tran vsrc_end find v(xdut.xcore.vsrc) at=t_settled
+meas tran vgen_end find v(xdut.xcore.vgen) at=t_settled
+let opamp_offset_uv = (vsrc_end - vgen_end) * 1e6
+echo opamp_offset_uv = $&opamp_offset_uv
+.endc
+.end
