@@ -6,15 +6,14 @@
 
 .subckt bias AVDD AVSS IBIAS VBN VBNC VBP VBPC
 
-* input diode, ten units for 5 uA
-xn1  n1 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ ten 0.5 uA units; m shares one mismatch draw, acceptable for the reference
-xn1c IBIAS VBNC n1 AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ cascode, shorter L for a low VGS
-xr1  IBIAS VBN AVSS sky130_fd_pr__res_high_po w=1 l=20 $ gate tie, carries no DC; isolates the pin from the lines
-
-* NMOS cascode gate, one unit into a long diode
-xp2  p2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
-xp2c VBNC VBPC p2 AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xn2  VBNC VBNC AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=20 lifts VBNC about 0.2 V above VGS of a unit
+* input diode and NMOS cascode gate, both from IBIAS alone
+* The lines form no loop, so they come up with the reference current and
+* need no start-up device.
+xrc  IBIAS VBN AVSS sky130_fd_pr__res_high_po w=1 l=104 $ 34 kOhm, puts VBNC 0.17 V above VBN
+xn1  VBN VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ ten 0.5 uA units; m shares one mismatch draw, acceptable for the reference
+xcf  VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, quiets the line
+xrt  IBIAS VBNC AVSS sky130_fd_pr__res_high_po w=1 l=20 $ carries no DC, filters the pin from the cascode gates
+xct  VBNC AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * PMOS diode, two units pulled by NMOS units
 xn3  n3 VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 uA into the PMOS diode

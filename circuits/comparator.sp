@@ -1,6 +1,6 @@
 * Calibration comparator
 
-.subckt comparator AVDD AVSS ISNA ISNB STROBE GCMP
+.subckt comparator AVDD AVSS ISNA ISNB CAL STROBE GCMP
 
 * sense pair, four segments each
 xrsa0  ISNA sa1 AVSS sky130_fd_pr__res_high_po w=1 l=159 $ 52 kOhm segment; 208 kOhm in all puts 3 uA at the fold diode's voltage
@@ -36,10 +36,14 @@ xib1   nb outb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xib2   nb outb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
 * NAND latch, holds while the StrongARM resets
+* CAL low forces q high, so the latch never rests at its balance point and
+* draws no current in operation.
 xla1   q na lx1 AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-down
-xla2   lx1 qb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-down
+xla2   lx1 qb lx0 AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-down
+xla0   lx0 CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ third NAND input
 xla3   q na AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 xla4   q qb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
+xla5   q CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ third NAND input
 xlb1   qb nb lx2 AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-down
 xlb2   lx2 q AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-down
 xlb3   qb nb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up

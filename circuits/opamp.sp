@@ -2,11 +2,11 @@
 
 .subckt opamp AVDD AVSS INP INN OUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VBN VBNC VBP VBPC
 
-* control complements
+* invert CAL
 xcali_p calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter, twice the NMOS width
 xcali_n calb CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 
-* reset while CAL is high and STROBE is low
+* reset while CAL is high and STROBE low
 xrst_p1 rst_mid calb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR series pull-up
 xrst_p2 reset STROBE rst_mid AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR series pull-up
 xrst_n1 reset calb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
@@ -14,7 +14,7 @@ xrst_n2 reset STROBE AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xrsti_p resetb reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 xrsti_n resetb reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 
-* trim complements
+* invert trim bits
 xti4_p trimb4 OTRIM4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 xti4_n trimb4 OTRIM4 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 xti3_p trimb3 OTRIM3 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
@@ -27,8 +27,8 @@ xti0_p trimb0 OTRIM0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xti0_n trimb0 OTRIM0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 
 * filter bias lines
-* The tail sees its own filtered copy of VBP and VBPC, and the second stage and detector load another,
-* because the rail-to-rail swing of OUT and the detector during calibration kicks the shared lines by tens of mV.
+* The tail and the second-stage loads take separate RC-filtered copies of VBP and VBPC. During
+* calibration OUT and the detector swing rail to rail and kicked the shared VBPC by up to 40 mV.
 xft_p tail_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 300 kOhm, no DC current
 xft_pc tail_bpc AVDD VBPC AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 200 kOhm
 xfl_p load_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor
@@ -50,8 +50,9 @@ xt1c tbit1 tail_bpc tcas1 AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xt0 tcas0 tail_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
 xt0c tbit0 tail_bpc tcas0 AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
-* steer each unit along the source string
-* A unit that moves k string segments toward the INN side shifts the input by k times 0.5 uA times 125 Ohm.
+* steer tail units along the source string
+* Moving a unit k segments toward source_n adds k x 0.5 uA x 125 Ohm (one LSB per segment) to the
+* effective input. Bit 0 steps from tap 7 to tap 8, so code 10000 sits at the centre.
 xs4a source_p OTRIM4 tbit4 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series with a current source, so on-resistance is free
 xs4b source_n trimb4 tbit4 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as its partner
 xs3a tap4 OTRIM3 tbit3 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
@@ -63,7 +64,7 @@ xs1b tap9 trimb1 tbit1 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xs0a tap7 OTRIM0 tbit0 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
 xs0b tap8 trimb0 tbit0 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
 
-* source string, sixteen equal segments
+* source string
 xr01 source_p tap1 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ 125 Ohm, one LSB at 0.5 uA
 xr02 tap1 tap2 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ unit segment
 xr03 tap2 tap3 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ unit segment
@@ -81,15 +82,15 @@ xr14 tap13 tap14 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ unit segment
 xr15 tap14 tap15 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ unit segment
 xr16 tap15 source_n AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ unit segment
 
-* inverting input select
+* select inverting input
 xinn_sw inn_gate calb INN AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs sit near AVSS, so one NMOS conducts well
 xinp_sw inn_gate CAL INP AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the pair during calibration
 xinp_bal inp_gate AVDD INP AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, gives xm1 the gate resistance that xm2 sees
 
 * input pair
-* Each well is tied to its own source, so the string drop is not multiplied by the body factor.
-xm1 stage1 inp_gate source_p source_p sky130_fd_pr__pfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ regular VT keeps the drain saturated at 0 V input, area for offset
-xm2 mirror inn_gate source_n source_n sky130_fd_pr__pfet_01v8 w=120 l=10 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches xm1
+* Tie each well to its own source. A shared well would scale the trim step by the body factor.
+xm1 stage1 inp_gate source_p source_p sky130_fd_pr__pfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ regular VT keeps the drain saturated at 0 V input, area for offset
+xm2 mirror inn_gate source_n source_n sky130_fd_pr__pfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xm1
 
 * first stage load
 xm3 mirror mirror AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and strong inversion, small offset share
@@ -103,7 +104,7 @@ xm6d OUT stage1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.25 ad=0.12 as=0.12 
 xo out_cas load_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 2 uA
 xoc OUT load_bpc out_cas AVDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four unit cascodes
 
-* Miller compensation, open during calibration
+* compensate, open during calibration
 xcc1 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ half of Cc
 xcc2 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ half of Cc
 xrz1 comp rz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling resistor, five segments for 1.5/gm of xm6
@@ -114,12 +115,12 @@ xrz5 rz4 comp_sw AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
 xcsw_n comp_sw calb OUT AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, adds to the nulling resistor
 xcsw_p comp_sw CAL OUT AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
 
-* reset to the trip point
+* reset both stages to their trip point
 xrsw stage1 reset OUT AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, both ends sit near 0.75 V
 xrsw_d1 stage1 resetb stage1 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy takes back the charge the switch leaves on stage1
 xrsw_d2 OUT resetb OUT AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same on the OUT side
 
-* decision output
+* detect decision
 xm7 detect OUT AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one xm6 copy at a quarter of its current
 xd det_cas load_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
 xdc det_sw load_bpc det_cas AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode

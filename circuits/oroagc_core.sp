@@ -6,9 +6,9 @@
 xbias AVDD AVSS IBIAS VBN VBNC VBP VBPC bias
 xgen  AVDD AVSS VCTL VCREF CAL GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 VGEN ISNA ISNB VBN VBNC VBP VBPC expgen
 xamp  AVDD AVSS VGEN VSRC OPOUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VBN VBNC VBP VBPC opamp
-xvi   AVDD AVSS OPOUT VSRC TAIL CAL VBP vtoi
+xvi   AVDD AVSS OPOUT VSRC TAIL CAL VBN VBNC vtoi
 xgc   AVSS VINP VINN VOUTP VOUTN TAIL gaincore
-xcmp  AVDD AVSS ISNA ISNB STROBE GCMP comparator
+xcmp  AVDD AVSS ISNA ISNB CAL STROBE GCMP comparator
 
 * estimated wire loads until the core is drawn, about 0.1 fF/um of metal 2
 cw_vgen  VGEN  AVSS 20f

@@ -1,6 +1,6 @@
 * Voltage-to-current converter
 
-.subckt vtoi AVDD AVSS GATE VSRC TAIL CAL VBP
+.subckt vtoi AVDD AVSS GATE VSRC TAIL CAL VBN VBNC
 
 * gate switch, open during CAL so the comparing op-amp cannot drive the tail
 xgn    GATE calb g AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, NMOS half
@@ -11,11 +11,16 @@ xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 
 * converter device and degeneration
 xmc    pd g VSRC AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower inside the op-amp loop, 86 nA to 5 uA
-xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=32 $ 10.5 kOhm, the top of the span gives 5 uA; same type as the loads
+xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=39 $ 13 kOhm, the top of the span gives 5 uA; same type as the loads
 
 * current limit, 6.5 uA in and 13 uA out, drops under 0.1 V below the limit
-xli    sp1 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 $ thirteen bias units
-xlo    sp2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26 $ twice the input side, so the drops match
+* The limiter has its own gate line. Its devices sit in triode, and their gate
+* capacitance on the shared VBP closed a second loop through the generator.
+xlbn   lbn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit
+xlbnc  lbp VBNC lbn AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+xlbp   lbp lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of one limiter unit
+xli    sp1 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13 $ thirteen units, short L for little gate charge
+xlo    sp2 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=26 $ twice the input side, so the drops match
 
 * tail mirror 1:2
 xp1    pd pd sp1 AVDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ diode, wide for a low VSG at 5 uA

@@ -1,0 +1,57 @@
+bandwidth: -3 dB bandwidth at the top of the span, words 10000
+.include circuits/oroagc_core.sp
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 5u
+
+* differential input on the 0.9 V common mode
+vcm cm 0 0.9
+vip vip_src cm dc 0 ac 0.5
+vin vin_src cm dc 0 ac -0.5
+rip vip_src vinp 1k
+rin vin_src vinn 1k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+
+* control from a quiet source referred to AVSS, as a DAC would drive it
+vctl vctl_src 0 0.6
+rctl vctl_src vctl 10k
+
+* words at mid code, calibration off
+vcal cal 0 0
+vstrobe strobe 0 0
+vg4 gtrim4 0 {dvdd}
+vg3 gtrim3 0 0
+vg2 gtrim2 0 0
+vg1 gtrim1 0 0
+vg0 gtrim0 0 0
+vo4 otrim4 0 {dvdd}
+vo3 otrim3 0 0
+vo2 otrim2 0 0
+vo1 otrim1 0 0
+vo0 otrim0 0 0
+
+xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0
++ otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core
+
+.control
+set num_threads=1
+
+* set the control to the top of the span
+op
+let vtop = v(vcref) + 0.15
+alter vctl dc = $&vtop
+
+* gain against frequency
+ac dec 20 100 10meg
+let gain = db(mag(v(voutp) - v(voutn)))
+meas ac gain_1k find gain at=1k
+let edge = gain_1k - 3
+meas ac f3db when gain=edge fall=1
+let bw_khz = f3db / 1e3
+echo bw_khz = $&bw_khz
+echo gain_1k_db = $&gain_1k
+.endc
+.end

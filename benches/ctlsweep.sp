@@ -1,0 +1,77 @@
+ctlsweep: gain and AVDD current with the control swept from AVSS to AVDD
+.include circuits/oroagc_core.sp
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 5u
+
+* differential input on the 0.9 V common mode
+vcm cm 0 0.9
+vip vip_src cm dc 0 ac 0.5
+vin vin_src cm dc 0 ac -0.5
+rip vip_src vinp 1k
+rin vin_src vinn 1k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+
+* control from a quiet source referred to AVSS, as a DAC would drive it
+vctl vctl_src 0 0.6
+rctl vctl_src vctl 10k
+
+* words at mid code, calibration off
+vcal cal 0 0
+vstrobe strobe 0 0
+vg4 gtrim4 0 {dvdd}
+vg3 gtrim3 0 0
+vg2 gtrim2 0 0
+vg1 gtrim1 0 0
+vg0 gtrim0 0 0
+vo4 otrim4 0 {dvdd}
+vo3 otrim3 0 0
+vo2 otrim2 0 0
+vo1 otrim1 0 0
+vo0 otrim0 0 0
+
+xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0
++ otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core
+
+.control
+set num_threads=1
+let steps = 36
+let previous = -1000
+let falls = 0
+let idd_worst = 0
+let index = 0
+op
+let supply = v(avdd)
+set supply = "$&supply"
+setplot const
+
+* step the control from AVSS to AVDD in 36 steps
+while index <= steps
+  let vset = $supply * index / steps
+  set vset = "$&vset"
+  alter vctl dc = $vset
+  op
+  let idd = -i(vavdd) * 1e6
+  set idd = "$&idd"
+  ac lin 1 1k 1k
+  let gdb = db(mag(v(voutp) - v(voutn)))
+  set gdb = "$&gdb"
+  echo control $vset gain_db $gdb idd_ua $idd
+  setplot const
+  if $idd > idd_worst
+    let idd_worst = $idd
+  end
+  if $gdb < previous - 0.05
+    let falls = falls + 1
+  end
+  let previous = $gdb
+  let index = index + 1
+end
+let monotonic = falls eq 0
+echo ctl_monotonic = $&monotonic
+echo ctl_idd_max_ua = $&idd_worst
+.endc
+.end

@@ -1,0 +1,61 @@
+modeshift: branch balance at zero control in calibration and in operation
+.include circuits/oroagc_core.sp
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 5u
+
+* differential input on the 0.9 V common mode
+vcm cm 0 0.9
+vip vip_src cm dc 0 ac 0.5
+vin vin_src cm dc 0 ac -0.5
+rip vip_src vinp 1k
+rin vin_src vinn 1k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+
+* control held at zero
+ectl vctl_src 0 vcref 0 1
+rctl vctl_src vctl 10k
+
+* words at mid code, calibration on in the first run
+vcal cal 0 {dvdd}
+vstrobe strobe 0 0
+vg4 gtrim4 0 {dvdd}
+vg3 gtrim3 0 0
+vg2 gtrim2 0 0
+vg1 gtrim1 0 0
+vg0 gtrim0 0 0
+vo4 otrim4 0 {dvdd}
+vo3 otrim3 0 0
+vo2 otrim2 0 0
+vo1 otrim1 0 0
+vo0 otrim0 0 0
+
+xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0
++ otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core
+
+.control
+set num_threads=1
+
+* calibration: the branches flow into the sense resistors
+op
+let ia = @m.xdut.xgen.xssa.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdut.xgen.xssb.msky130_fd_pr__nfet_01v8[id]
+let cal_pct = 200 * (ia - ib) / (ia + ib)
+set cal_pct = "$&cal_pct"
+
+* operation: the branches flow into the fold diodes
+alter vcal dc = 0
+op
+let ia = @m.xdut.xgen.xsfa.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdut.xgen.xsfb.msky130_fd_pr__nfet_01v8[id]
+let run_pct = 200 * (ia - ib) / (ia + ib)
+
+let shift_pct = run_pct - $cal_pct
+echo balance_cal_pct = $cal_pct
+echo balance_run_pct = $&run_pct
+echo shift_pct = $&shift_pct
+.endc
+.end

@@ -1,0 +1,44 @@
+whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
+.include circuits/oroagc_core.sp
+.include circuits/oroagc.sp
+.model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 5u
+
+* 1 mV peak differential tone on the 0.9 V common mode
+vcm cm 0 0.9
+vip vip_src cm sin(0 0.5m 10k)
+vin vin_src cm sin(0 -0.5m 10k)
+rip vip_src vinp 1k
+rin vin_src vinn 1k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+
+* control at the bottom of the span, then at the top from 40 us
+ectl vctl_zero 0 vcref 0 1
+vstep vctl_src vctl_zero pwl(0 -0.15 40u -0.15 40.1u 0.15)
+rctl vctl_src vctl 10k
+
+* 1 MHz clock, reset released at 2 us
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
+rrst rst_src rst_n 1k
+
+xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
+
+.control
+set num_threads=1
+save v(done) v(voutp) v(voutn) i(vavdd)
+tran 0.5n 75u 0 0.5n
+meas tran t_done when v(done)=0.9 rise=1
+meas tran idd_top avg i(vavdd) from=48u to=73u
+let idd_ua = -idd_top * 1e6
+echo idd_ua = $&idd_ua
+let vout = v(voutp) - v(voutn)
+wrdata whole.dat vout
+.endc
+.end
