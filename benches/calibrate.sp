@@ -3,6 +3,11 @@ calibrate: oroagc from reset, trim words and branch balance
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
 
+* The comparator regenerates from a few mV within the standard cell's 0.1 ns
+* strobe edge. With the default truncation tolerance ngspice resolved it at
+* random; trtol=1 keeps every decision.
+.option trtol=1
+
 * supplies and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -27,8 +32,8 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 
 .control
 set num_threads=1
-save v(rst_n) v(done) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
-tran 0.5n 13u 0 0.5n
+save v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
+tran 0.5n 16u 0 0.5n
 
 * time from reset release to DONE
 meas tran t_release when v(rst_n)=0.9 rise=1
@@ -54,5 +59,28 @@ meas tran vsrc_end find v(xdut.xcore.vsrc) at=t_settled
 meas tran vgen_end find v(xdut.xcore.vgen) at=t_settled
 let opamp_offset_uv = (vsrc_end - vgen_end) * 1e6
 echo opamp_offset_uv = $&opamp_offset_uv
+let t_late = t_done + 6u
+meas tran vsrc_late find v(xdut.xcore.vsrc) at=t_late
+meas tran vgen_late find v(xdut.xcore.vgen) at=t_late
+let opamp_offset_late_uv = (vsrc_late - vgen_late) * 1e6
+echo opamp_offset_late_uv = $&opamp_offset_late_uv
+
+* frozen words
+let t_word = t_done + 1u
+meas tran g4 find v(xdut.gtrim4) at=t_word
+meas tran g3 find v(xdut.gtrim3) at=t_word
+meas tran g2 find v(xdut.gtrim2) at=t_word
+meas tran g1 find v(xdut.gtrim1) at=t_word
+meas tran g0 find v(xdut.gtrim0) at=t_word
+meas tran o4 find v(xdut.otrim4) at=t_word
+meas tran o3 find v(xdut.otrim3) at=t_word
+meas tran o2 find v(xdut.otrim2) at=t_word
+meas tran o1 find v(xdut.otrim1) at=t_word
+meas tran o0 find v(xdut.otrim0) at=t_word
+let half = v(dvdd)[0] / 2
+let gtrim_code = 16 * (g4 gt half) + 8 * (g3 gt half) + 4 * (g2 gt half) + 2 * (g1 gt half) + (g0 gt half)
+let otrim_code = 16 * (o4 gt half) + 8 * (o3 gt half) + 4 * (o2 gt half) + 2 * (o1 gt half) + (o0 gt half)
+echo gtrim_code = $&gtrim_code
+echo otrim_code = $&otrim_code
 .endc
 .end

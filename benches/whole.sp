@@ -3,6 +3,11 @@ whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
 
+* The comparator regenerates from a few mV within the standard cell's 0.1 ns
+* strobe edge. With the default truncation tolerance ngspice resolved it at
+* random; trtol=1 keeps every decision.
+.option trtol=1
+
 * supplies and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -9,11 +9,11 @@ xrs2   VHI VCREF AVSS sky130_fd_pr__res_high_po w=0.5 l=420 $ 0.25 V at 0.9 uA, 
 xrs1   VCREF VLO AVSS sky130_fd_pr__res_high_po w=0.5 l=420 $ 0.25 V at 0.9 uA, clamp level below zero
 xrs0   VLO AVSS AVSS sky130_fd_pr__res_high_po w=0.5 l=310 $ puts VLO near 0.2 V, VCREF near 0.45 V
 
-* clamp replicas, 0.1 uA each
+* clamp replicas, about 40 nA each
 xrph   GHI GHI VHI VHI sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the high clamp's gate one VSG below VHI
-xrphs  GHI VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.1 uA, a fifth of a unit
+xrphs  GHI VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 nA
 xrpl   GLO GLO VLO AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the low clamp's gate one VGS above VLO
-xrpls  GLO VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.1 uA
+xrpls  GLO VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 nA
 
 * control input, hold switch and clamp
 xrc    VCTL ctl_in AVSS sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm limits the clamp current
@@ -21,21 +21,30 @@ xhn1   ctl_in calb VCP AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xhp1   ctl_in CAL VCP AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS half of the gate
 xhn2   VCREF CAL VCP AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the control side to zero during CAL
 xhp2   VCREF calb VCP AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS half
-xclh   AVSS GHI VCP VCP sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to its replica, so it leaks little inside the span
-xcll   AVDD GLO VCP AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to its replica
+xclh   AVSS GHI VCP VCP sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2 ps=2 $ a quarter of its replica, so it leaks little inside the span
+xcll   AVDD GLO VCP AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about a quarter of its replica
 
 * CAL complement
 xci1   calb CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
+* shunt current limit, 12 uA each, on a gate line of its own
+* The limit bounds the quad's current when the control is driven past the
+* clamp, where the cross-coupled pair would otherwise grow with the square.
+xl4n   l4n VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit
+xl4nc  l4g VBNC l4n AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+xl4d   l4g l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of one limiter unit
+xl4a   s4a l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 $ 24 units, IQ plus 3.8 IQ
+xl4b   s4b l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 $ same for branch B
+
 * flipped-voltage followers, IQ = 2.5 uA each
 xm3a   YA VCP XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M1
-xm4a   XA YA AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
+xm4a   XA YA s4a s4a sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
 xsa    sa VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
 xsac   YA VBNC sa AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, follower loop compensation
 xm3b   YB VCREF XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M2
-xm4b   XB YB AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
+xm4b   XB YB s4b s4b sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
 xsb    sb VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
 xsbc   YB VBNC sb AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
