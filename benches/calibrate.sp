@@ -5,8 +5,8 @@ calibrate: oroagc from reset, trim words and branch balance
 
 * The comparator regenerates from a few mV within the standard cell's 0.1 ns
 * strobe edge. With the default truncation tolerance ngspice resolved it at
-* random; trtol=1 keeps every decision.
-.option trtol=1
+* random; reltol=1e-4 keeps every decision.
+.option reltol=1e-4
 
 * supplies and reference current
 vavdd avdd 0 {vdd}
@@ -53,17 +53,12 @@ let imbalance_pct = 200 * (ia1 - ib1) / (ia1 + ib1)
 echo imbalance_untrimmed_pct = $&imbalance_untrimmed_pct
 echo imbalance_pct = $&imbalance_pct
 
-* op-amp offset left after trim, 3 us after DONE
-let t_settled = t_done + 3u
+* op-amp offset left after trim, once the loop has settled 6 us after DONE
+let t_settled = t_done + 6u
 meas tran vsrc_end find v(xdut.xcore.vsrc) at=t_settled
 meas tran vgen_end find v(xdut.xcore.vgen) at=t_settled
 let opamp_offset_uv = (vsrc_end - vgen_end) * 1e6
 echo opamp_offset_uv = $&opamp_offset_uv
-let t_late = t_done + 6u
-meas tran vsrc_late find v(xdut.xcore.vsrc) at=t_late
-meas tran vgen_late find v(xdut.xcore.vgen) at=t_late
-let opamp_offset_late_uv = (vsrc_late - vgen_late) * 1e6
-echo opamp_offset_late_uv = $&opamp_offset_late_uv
 
 * frozen words
 let t_word = t_done + 1u

@@ -5,8 +5,8 @@ whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
 
 * The comparator regenerates from a few mV within the standard cell's 0.1 ns
 * strobe edge. With the default truncation tolerance ngspice resolved it at
-* random; trtol=1 keeps every decision.
-.option trtol=1
+* random; reltol=1e-4 keeps every decision.
+.option reltol=1e-4
 
 * supplies and reference current
 vavdd avdd 0 {vdd}

@@ -51,7 +51,7 @@ def calibration_deck(title, stop_us, release_us=2.0):
              f".include {spice.standard_cells()}",
              f'.model sar_logic d_cosim(simulation="{spice.cosim_library()}")',
              # The comparator's decisions need a tight truncation tolerance.
-             ".option trtol=1",
+             ".option reltol=1e-4",
              *supplies(),
              "vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)",
              "rclk clk_src clk 1k",
