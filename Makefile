@@ -1,6 +1,14 @@
 # oroagc build
 
-.PHONY: cosim
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/oroagc.toml
+
+.PHONY: setup cosim demo test pytest signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 cosim: build/sar_cosim.so
 
 # vlnggen names the library after its first source ending in .v and passes
@@ -12,3 +20,26 @@ build/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	ln -sf ../rtl/sar_cosim.sv build/sar_cosim.v
 	cd build && ngspice -- vlnggen --top-module sar_cosim sar_cosim.v ../rtl/sar.sv
 	test -f $@
+
+# The whole circuit at the typical corner: calibration, then the tone at both
+# ends of the control span, then the calibration figures.
+demo: setup cosim
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
+
+pytest: setup
+	$(PYTHON) -m pytest
+
+signoff: setup cosim
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec
+
+# Gain curve of the typical corner, from a fresh gainlin run on the schematic
+plots: setup cosim
+	$(SIGNOFF) sim $(CONFIG) gainlin --corner tt
+	$(PYTHON) scripts/plot_gain.py build/signoff/oroagc.sim.gainlin/spec/gainlin/tt/sweep.txt \
+		doc/gain_vs_control.png --label "schematic, tt, signoff sim signoff/oroagc.toml gainlin --corner tt"

@@ -11,9 +11,9 @@ xrs0   VLO AVSS AVSS sky130_fd_pr__res_high_po w=0.5 l=310 $ puts VLO near 0.2 V
 
 * clamp replicas, about 40 nA each
 xrph   GHI GHI VHI VHI sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the high clamp's gate one VSG below VHI
-xrphs  GHI VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 nA
+xrphs  GHI VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 40 nA
 xrpl   GLO GLO VLO AVSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the low clamp's gate one VGS above VLO
-xrpls  GLO VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 nA
+xrpls  GLO VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 40 nA
 
 * control input, hold switch and clamp
 xrc    VCTL ctl_in AVSS sky130_fd_pr__res_high_po w=0.5 l=300 $ 200 kOhm limits the clamp current
@@ -58,7 +58,7 @@ xtbn   tbn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 xtbnc  VBT VBNC tbn AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 xtbpc  VBT VBTC tbp AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=27 $ cascode of the diode
 xtbp   tbp VBT AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=27 $ 27 units, so one unit is 18.5 nA
-xtbcs  VBTC VBTC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long diode for the cascode gate
+xtbcs  VBTC VBTC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long diode for the cascode gate
 xtbcn  tcn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
 xtbcnc VBTC VBNC tcn AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 

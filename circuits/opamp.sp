@@ -29,10 +29,10 @@ xti0_n trimb0 OTRIM0 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * filter bias lines
 * The tail and the second-stage loads take separate RC-filtered copies of VBP and VBPC. During
 * calibration OUT and the detector swing rail to rail and kicked the shared VBPC by up to 40 mV.
-xft_p tail_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 300 kOhm, no DC current
-xft_pc tail_bpc AVDD VBPC AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 200 kOhm
-xfl_p load_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor
-xfl_pc load_bpc AVDD VBPC AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ filter resistor
+xft_p tail_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 300 kOhm, no DC current
+xft_pc tail_bpc AVDD VBPC AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 200 kOhm
+xfl_p load_bp AVDD VBP AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ filter resistor
+xfl_pc load_bpc AVDD VBPC AVSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ filter resistor
 xct_p tail_bp AVDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, tens of ns against the kicks
 xct_pc tail_bpc AVDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcl_p load_bp AVDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF

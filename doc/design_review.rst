@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before any simulation. Each finding below names the failing case,
+its severity, what the design does about it, and the run that covers it. Figures are from the schematic at tt
+unless a row says otherwise. Runs named ``signoff sim`` are single-bench runs of signoff/oroagc.toml.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold, bottom of the span: M5's gate needed 1.3 to 1.6 V and did not fit under M1's drain.
+     - fatal
+     - Both branches fold through mirrors, and R and M5 are fed from PMOS mirror outputs, so VG5 can rise
+       to AVDD less one saturated PMOS. M5 and its replica are nfet_01v8_lvt.
+     - gain_range and db_linearity at ss_cold (signoff run). gainlin prints AVDD - VG5 at the bottom of
+       the span: 0.515 V at tt.
+   * - R2
+     - ff_hot, top of the span: the triode's square term gave 1.8 to 2.0 dB of line error.
+     - fatal
+     - R returns to a replica VGS above VGEN/2. VGEN/2 comes from a 2 x 500 kOhm divider on VGEN, and the
+       replica stack's 18 nA enters the divider, not the converter.
+     - db_linearity at every corner, VDS5/Vov5 printed by gainlin (0.55 at tt), and the planted fault
+       return_to_avss, which must fail db_linearity (1.93 dB with the fault in a scratch run at tt).
+   * - R3
+     - tt, one die at -1 sigma: the op-amp's offset moved the bottom of the span by 2.7 dB.
+     - serious
+     - 5-bit offset trim in the op-amp's tail, found in the same five cycles with the op-amp as its own
+       comparator. DC gain of 80 to 92 dB over the output range.
+     - Row opamp_trimmed_offset over 16 seeds at tt. It is missed: the op-amp's offset is 0.56 mV
+       (1 sigma), more than the +-1 mV trim covers on every seed. Listed in signoff/pending.
+   * - R4
+     - tt, worst of 16 seeds: 8% imbalance with small quad devices, and delta shared the k window.
+     - serious
+     - M1, M2 and both M3 devices are 204 um2. delta is set by the replica's width.
+     - imbalance_untrimmed over 16 seeds: -8.1 to +5.9% at tt, wider than the planned 2.5%, and still
+       within the trim's +-10%. gainlin over 16 seeds is not built yet.
+   * - R5
+     - tt, zero control: the balance moved by 1.6 to 9% when CAL fell.
+     - serious
+     - Each branch goes to a fold diode in operation and to a sense resistor at the same voltage in
+       calibration. The kIQ sources are cascoded and M1 and M2 are long.
+     - Row mode_change from device currents: 0.04% at tt (``signoff sim ... modeshift``).
+   * - R6
+     - tt, 31 mV past the top of the span: gain collapsed while current climbed.
+     - serious
+     - Control clamp at VCREF +-0.25 V, 12 uA limits on the follower shunts, 13 uA limit on the tail.
+     - Rows control_monotonic and control_supply_current (``signoff sim ... ctlsweep``): monotonic,
+       68 uA at most.
+   * - R7
+     - ff_hot and ss_cold: the gain core's stack did not close.
+     - serious
+     - Input common mode 0.9 V and a pfet_01v8_lvt pair with wells on the tail.
+     - max_gain and db_linearity at ff_hot and ss_cold (signoff run).
+   * - R8
+     - Sense settling figure and CPU time of the whole run.
+     - minor
+     - None needed for settling. Calibration transients run in parallel.
+     - cal_time and imbalance_trimmed at every corner, and CI's recorded wall time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A Miller-compensated op-amp ramps only 0.4 mV in a 1 us bit cycle at half an LSB, so OTRIM ends at
+       a rail.
+     - serious
+     - During CAL the Miller capacitor is opened, and while STROBE is low both stages are shorted to their
+       trip point. The op-amp then decides +-31 uV in one cycle from either rail.
+     - The op-amp's own decision check was run outside the project. In the whole circuit OTRIM settles at
+       16 at tt with no mismatch, and row opamp_trimmed_offset covers the 16 seeds (missed, see R3).
+   * - C2
+     - VCREF followed AVDD, so a control referred to AVSS turned supply ripple into gain modulation.
+     - serious
+     - VCREF is now a quiet reference from IBIAS through a res_high_po string, referred to AVSS, and VCTL is
+       taken against it. The psrr bench drives VCTL from a source referred to AVSS through 10 kOhm.
+     - psrr_1k and psrr_100k on 16 seeds: 81 and 71 dB at worst at tt.
+   * - C3
+     - The loop bench left out a second return path through VGEN/2.
+     - serious
+     - In this design VGEN/2 comes from VGEN itself, so that path does not exist. The loop bench wires the
+       whole core around the break anyway, and it found another second path, through the shared bias
+       line, which was then removed.
+     - loop_stability: 75 degrees at the top of the span at tt.
+   * - C4
+     - The flipped-voltage followers can ring with no stability check.
+     - serious
+     - 1 pF of MIM on each follower's M4 gate.
+     - No follower stability row yet. Listed in signoff/pending.
+   * - C5
+     - The imbalance was read on the trial word, not the final one.
+     - serious
+     - The SAR keeps CAL high for one cycle with the final words, and calibrate reads the imbalance at the
+       end of that cycle. Calibration takes 7.5 us at tt.
+     - imbalance_trimmed and cal_time.

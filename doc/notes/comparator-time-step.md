@@ -1,0 +1,9 @@
+# Comparator: decisions lost to the simulator's time step
+
+## Cause
+
+In the calibration transient the comparator decided wrongly at -3.6 mV during the LSB cycle, so GTRIM ended at 14 instead of 15. The StrongARM regenerates from a few mV within the 0.1 ns edge of the standard-cell STROBE buffer. With a 0.5 ns step limit and the default tolerances, ngspice resolved the regeneration at random: the same decision came out right with a 0.05 ns limit. trtol=1 did not help in the circuit, and gear integration made it worse.
+
+## Fix
+
+The decks that run the SAR (calibrate, whole and the calibration in gainlin) set reltol=1e-4 and a 0.5 ns step limit. At tt this keeps every decision that a 0.05 ns run gives, at the same run time. If you change the comparator or the STROBE buffer, compare one calibration against a 0.05 ns run before you trust the words.
