@@ -34,6 +34,10 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 At ss_cold the whole bench's gain at the bottom of the span falls to almost nothing, so its 103 dB step is no proof of function there. At ff_hot the replica's delta no longer matches M5's threshold and the range shrinks. Both are corner work that follows this first cut.
 
+![Gain against control at tt](doc/gain_vs_control.png)
+
+The plot is the gainlin sweep of the same run at tt, drawn by scripts/plot_gain.py (`make plots` makes it afresh from a new gainlin run).
+
 The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to AVDD, and AVDD current peaks at 68 uA (ctlsweep). The branch balance moves by 0.04% when CAL falls (modeshift). Neither follower peaks by more than 0.14 dB (follower). The op-amp's offset left after trim reaches 158 uV on the worst of 16 seeds against one trim step of 62 uV (calibrate), so that row is open.
 
 ## Using the IP
