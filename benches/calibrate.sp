@@ -8,10 +8,11 @@ calibrate: oroagc from reset, trim words and branch balance
 * random; reltol=1e-4 keeps every decision.
 .option reltol=1e-4
 
-* supplies and reference current
+* supplies, and a reference current with a mirror's output resistance
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
+ribias avdd ibias 20meg
 
 * input at its common mode, control near zero, outputs loaded
 vcm cm 0 0.9

@@ -3,10 +3,11 @@ loop: converter loop gain, broken at the op-amp output, whole core around it
 * the converter through a DC-closed, AC-open break, so every return path of the
 * core stays in the loop.
 
-* supplies and reference current
+* supplies, and a reference current with a mirror's output resistance
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
+ribias avdd ibias 20meg
 
 * input at its common mode, control from a quiet source
 vcm cm 0 0.9

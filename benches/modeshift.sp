@@ -1,10 +1,11 @@
 modeshift: branch balance at zero control in calibration and in operation
 .include circuits/oroagc_core.sp
 
-* supplies and reference current
+* supplies, and a reference current with a mirror's output resistance
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
+ribias avdd ibias 20meg
 
 * differential input on the 0.9 V common mode
 vcm cm 0 0.9

@@ -1,10 +1,12 @@
 psrr: differential rejection of AVDD at the top of the span, words 10000
 .include circuits/oroagc_core.sp
 
-* supplies and reference current; AVDD carries the AC ripple in the second run
+* supplies, and a reference current with a mirror's output resistance;
+* AVDD carries the AC ripple in the second run
 vavdd avdd 0 dc {vdd} ac 0
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
+ribias avdd ibias 20meg
 
 * differential input on the 0.9 V common mode
 vcm cm 0 0.9

@@ -8,10 +8,11 @@ whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
 * random; reltol=1e-4 keeps every decision.
 .option reltol=1e-4
 
-* supplies and reference current
+* supplies, and a reference current with a mirror's output resistance
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
+ribias avdd ibias 20meg
 
 * 1 mV peak differential tone on the 0.9 V common mode
 vcm cm 0 0.9

@@ -37,13 +37,14 @@ First review
      - 5-bit offset trim in the op-amp's tail, found in the same five cycles with the op-amp as its own
        comparator. DC gain of 80 to 92 dB over the output range.
      - Row opamp_trimmed_offset over 16 seeds at tt. It is missed: the op-amp's offset is 0.56 mV
-       (1 sigma), more than the +-1 mV trim covers on every seed. Listed in signoff/pending.
+       (1 sigma), and two of 16 seeds end with OTRIM at a rail, 158 uV off at worst. Listed in
+       signoff/pending.
    * - R4
      - tt, worst of 16 seeds: 8% imbalance with small quad devices, and delta shared the k window.
      - serious
      - M1, M2 and both M3 devices are 204 um2. delta is set by the replica's width.
-     - imbalance_untrimmed over 16 seeds: -8.1 to +5.9% at tt, wider than the planned 2.5%, and still
-       within the trim's +-10%. gainlin over 16 seeds is not built yet.
+     - imbalance_untrimmed over 16 seeds: -6.1 to +4.7% at tt, wider than the planned 2.5% and within
+       the trim's +-10%. gainlin over 16 seeds is not built yet.
    * - R5
      - tt, zero control: the balance moved by 1.6 to 9% when CAL fell.
      - serious
@@ -92,19 +93,20 @@ Second review
      - serious
      - VCREF is now a quiet reference from IBIAS through a res_high_po string, referred to AVSS, and VCTL is
        taken against it. The psrr bench drives VCTL from a source referred to AVSS through 10 kOhm.
-     - psrr_1k and psrr_100k on 16 seeds: 81 and 71 dB at worst at tt.
+     - psrr_1k and psrr_100k on 16 seeds: 91 and 77 dB at worst at tt.
    * - C3
      - The loop bench left out a second return path through VGEN/2.
      - serious
      - In this design VGEN/2 comes from VGEN itself, so that path does not exist. The loop bench wires the
        whole core around the break anyway, and it found another second path, through the shared bias
        line, which was then removed.
-     - loop_stability: 75 degrees at the top of the span at tt.
+     - loop_stability: 75 degrees at the top of the span at tt, 82 at ss_cold and 74 at ff_hot.
    * - C4
      - The flipped-voltage followers can ring with no stability check.
      - serious
      - 1 pF of MIM on each follower's M4 gate.
-     - No follower stability row yet. Listed in signoff/pending.
+     - Row follower_stability: the gate-to-source response of either follower peaks by 0.14 dB at
+       most at tt, at zero control and both span ends. Without the capacitors it peaked by 6 dB.
    * - C5
      - The imbalance was read on the trial word, not the final one.
      - serious

@@ -18,6 +18,7 @@ def supplies():
     return ["vavdd avdd 0 {vdd}",
             "vdvdd dvdd 0 {dvdd}",
             "ibias avdd ibias 5u",
+            "ribias avdd ibias 20meg",
             "vcm cm 0 0.9",
             "vip vip_src cm dc 0 ac 0.5",
             "vin vin_src cm dc 0 ac -0.5",
