@@ -1,10 +1,11 @@
 * Bias mirror
-* IBIAS (5 uA into the pin) sets every bias line. A unit current source is an
-* nfet_01v8 W=1 L=4 at VBN under an nfet_01v8 W=1 L=2 cascode at VBNC, or a
-* pfet_01v8 W=4 L=4 at VBP under a pfet_01v8 W=4 L=2 cascode at VBPC, and
-* carries 0.5 uA.
 
 .subckt bias AVDD AVSS IBIAS VBN VBNC VBP VBPC
+
+* The other blocks count in units of 0.5 uA: an nfet_01v8 W=1 L=4 at VBN
+* under an nfet_01v8 W=1 L=2 at VBNC, or a pfet_01v8 W=4 L=4 at VBP under a
+* pfet_01v8 W=4 L=2 at VBPC. The diode's own VDS is larger than the users',
+* so a unit carries about 0.47 uA at tt.
 
 * input diode and NMOS cascode gate, both from IBIAS alone
 * The lines form no loop, so they come up with the reference current and
