@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice by reading, before any simulation. Each finding below names the failing case,
 its severity, what the design does about it, and the run that covers it. Figures are from the schematic at tt
-unless a row says otherwise. Runs named ``signoff sim`` are single-bench runs of signoff/oroagc.toml.
+unless a row says otherwise, from one ``signoff run signoff/oroagc.toml``. A run named ``signoff sim`` is
+a single-bench run of the same configuration.
 
 First review
 ------------
@@ -23,13 +24,13 @@ First review
      - Both branches fold through mirrors, and R and M5 are fed from PMOS mirror outputs, so VG5 can rise
        to AVDD less one saturated PMOS. M5 and its replica are nfet_01v8_lvt.
      - gain_range and db_linearity at ss_cold (signoff run). gainlin prints AVDD - VG5 at the bottom of
-       the span: 0.515 V at tt.
+       the span: 0.51 V at tt.
    * - R2
      - ff_hot, top of the span: the triode's square term gave 1.8 to 2.0 dB of line error.
      - fatal
      - R returns to a replica VGS above VGEN/2. VGEN/2 comes from a 2 x 500 kOhm divider on VGEN, and the
        replica stack's 18 nA enters the divider, not the converter.
-     - db_linearity at every corner, VDS5/Vov5 printed by gainlin (0.55 at tt), and the planted fault
+     - db_linearity at every corner, VDS5/Vov5 printed by gainlin (0.52 at tt), and the planted fault
        return_to_avss, which must fail db_linearity (1.93 dB with the fault in a scratch run at tt).
    * - R3
      - tt, one die at -1 sigma: the op-amp's offset moved the bottom of the span by 2.7 dB.
@@ -37,7 +38,7 @@ First review
      - 5-bit offset trim in the op-amp's tail, found in the same five cycles with the op-amp as its own
        comparator. DC gain of 80 to 92 dB over the output range.
      - Row opamp_trimmed_offset over 16 seeds at tt. It is missed: the op-amp's offset is 0.56 mV
-       (1 sigma), and two of 16 seeds end with OTRIM at a rail, 158 uV off at worst. Listed in
+       (1 sigma), and two of 16 seeds end with OTRIM at a rail, 153 uV off at worst. Listed in
        signoff/pending.
    * - R4
      - tt, worst of 16 seeds: 8% imbalance with small quad devices, and delta shared the k window.
@@ -93,19 +94,19 @@ Second review
      - serious
      - VCREF is now a quiet reference from IBIAS through a res_high_po string, referred to AVSS, and VCTL is
        taken against it. The psrr bench drives VCTL from a source referred to AVSS through 10 kOhm.
-     - psrr_1k and psrr_100k on 16 seeds: 91 and 77 dB at worst at tt.
+     - psrr_1k and psrr_100k on 16 seeds: 86 and 76 dB at worst at tt.
    * - C3
      - The loop bench left out a second return path through VGEN/2.
      - serious
      - In this design VGEN/2 comes from VGEN itself, so that path does not exist. The loop bench wires the
        whole core around the break anyway, and it found another second path, through the shared bias
        line, which was then removed.
-     - loop_stability: 75 degrees at the top of the span at tt, 82 at ss_cold and 74 at ff_hot.
+     - loop_stability: 75 degrees at tt, 82 at ss_cold and 74 at ff_hot, at the worse span end.
    * - C4
      - The flipped-voltage followers can ring with no stability check.
      - serious
      - 1 pF of MIM on each follower's M4 gate.
-     - Row follower_stability: the gate-to-source response of either follower peaks by 0.14 dB at
+     - Row follower_stability: the gate-to-source response of either follower peaks by 0.06 dB at
        most at tt, at zero control and both span ends. Without the capacitors it peaked by 6 dB.
    * - C5
      - The imbalance was read on the trial word, not the final one.

@@ -17,18 +17,18 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gain range over the span, 1 kHz | at least 30 dB | 32.6 dB | 34.6 dB | 16.4 dB | gainlin |
-| Maximum gain, 1 kHz | at least 20 dB | 22.6 dB | 22.0 dB | 18.6 dB | gainlin |
-| dB-linearity error | within +-1.0 dB | 0.77 dB | 1.08 dB | 1.40 dB | gainlin |
-| Widest range within 1 dB of a line (stretch) | at least 40 dB | 32.6 dB | 33.1 dB | 14.7 dB | gainlin |
-| Gain step between the span's ends, whole circuit with the SAR | at least 30 dB | 33.4 dB | 102.8 dB (see below) | 16.6 dB | whole |
-| AVDD current at maximum gain | below 80 uA | 59.9 uA | | | whole |
+| Gain range over the span, 1 kHz | at least 30 dB | 32.5 dB | 34.5 dB | 16.7 dB | gainlin |
+| Maximum gain, 1 kHz | at least 20 dB | 22.6 dB | 22.0 dB | 18.7 dB | gainlin |
+| dB-linearity error | within +-1.0 dB | 0.75 dB | 1.07 dB | 1.38 dB | gainlin |
+| Widest range within 1 dB of a line (stretch) | at least 40 dB | 32.5 dB | 33.0 dB | 15.0 dB | gainlin |
+| Gain step between the span's ends, whole circuit with the SAR | at least 30 dB | 33.5 dB | 102.7 dB (see below) | 16.9 dB | whole |
+| AVDD current at maximum gain | below 80 uA | 60.1 uA | | | whole |
 | Calibration time from reset release | at most 10 us | 7.50 us | 7.50 us | 7.50 us | calibrate |
-| Branch imbalance after trim, 16 seeds | within +-4% | -1.67% | -1.17% | -1.69% | calibrate |
-| Branch imbalance before trim, 16 seeds (printed) | none | -6.1% | -6.3% | -3.4% | calibrate |
-| Differential PSRR from AVDD at 1 kHz, 16 seeds | at least 40 dB | 91 dB | | | psrr |
-| Differential PSRR from AVDD at 100 kHz, 16 seeds | at least 30 dB | 77 dB | | | psrr |
-| -3 dB bandwidth at maximum gain | at least 100 kHz | 513 kHz | 456 kHz | 551 kHz | bandwidth |
+| Branch imbalance after trim, 16 seeds | within +-4% | -1.67% | -1.18% | -1.76% | calibrate |
+| Branch imbalance before trim, 16 seeds (printed) | none | -6.1% | -6.2% | -3.4% | calibrate |
+| Differential PSRR from AVDD at 1 kHz, 16 seeds | at least 40 dB | 85.8 dB | | | psrr |
+| Differential PSRR from AVDD at 100 kHz, 16 seeds | at least 30 dB | 75.8 dB | | | psrr |
+| -3 dB bandwidth at maximum gain | at least 100 kHz | 512 kHz | 455 kHz | 551 kHz | bandwidth |
 | Converter loop phase margin, worse span end | at least 60 deg | 75 deg | 82 deg | 74 deg | loop |
 | Tail current within 1% after AVDD reaches 95% | at most 20 us | 13.4 us | 15.4 us | 10.9 us | startup |
 
@@ -38,7 +38,7 @@ At ss_cold the whole bench's gain at the bottom of the span falls to almost noth
 
 The plot is the gainlin sweep of the same run at tt, drawn by scripts/plot_gain.py (`make plots` makes it afresh from a new gainlin run).
 
-The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to AVDD, and AVDD current peaks at 68 uA (ctlsweep). The branch balance moves by 0.04% when CAL falls (modeshift). Neither follower peaks by more than 0.14 dB (follower). The op-amp's offset left after trim reaches 158 uV on the worst of 16 seeds against one trim step of 62 uV (calibrate), so that row is open.
+The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to AVDD, and AVDD current peaks at 68 uA (ctlsweep). The branch balance moves by 0.04% when CAL falls (modeshift). Neither follower peaks by more than 0.06 dB (follower). The op-amp's offset left after trim reaches 153 uV on the worst of 16 seeds against one trim step of 62 uV (calibrate), so that row is open.
 
 ## Using the IP
 
@@ -65,7 +65,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make demo    # installs numpy, scipy and pytest, builds the SAR library, runs the whole circuit at tt
-make test    # the tests, then signoff run on signoff/oroagc.toml (about 12 minutes on 8 cores)
+make test    # the tests, then signoff run on signoff/oroagc.toml (about 15 minutes on 8 cores)
 ```
 
 `make demo` prints the gains at both ends of the span, the supply current, the calibration time, the trim words and the imbalance after trim.
