@@ -7,3 +7,5 @@ The first bias block cascoded the IBIAS diode with VBNC, and VBNC came from a PM
 ## Fix
 
 IBIAS now flows through a 34 kOhm res_high_po into the NMOS diode. The diode's gate is VBN and the pin itself, 0.17 V higher, is VBNC. Every other line follows from these two, so there is no loop and no start-up device. The tail settles 13 us after AVDD reaches 95% at tt. If you cascode the input diode again, give its cascode gate a path that does not depend on VBP.
+
+Figures in this note are from the schematic at tt, from `signoff sim signoff/oroagc.toml startup --corner tt`.

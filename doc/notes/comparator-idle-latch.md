@@ -7,3 +7,5 @@ In operation STROBE stays low, so both StrongARM outputs rest low and the NAND l
 ## Fix
 
 The latch's q gate is now a three-input NAND with CAL as the third input. With CAL low, q is forced high and qb low, so the latch has one state in operation and draws no current. During calibration the gate acts as the usual two-input NAND.
+
+Figures in this note are from the schematic at tt, from an operating point of the core blocks run outside the signoff configuration.

@@ -7,3 +7,5 @@ The clamp on the control side uses MOS devices against replicas, through a 200 k
 ## Fix
 
 Each follower shunt (M4) now draws its current through a 12 uA limiter on a gate line of its own, which caps the quad's branch current at about 3.8 IQ. The clamp devices are a quarter of their replicas, which run at 40 nA. The control sweep now peaks at 68 uA with gain monotonic, and the mode-change shift is 0.04% at tt.
+
+Figures in this note are from the schematic at tt, from the ctlsweep and modeshift benches.

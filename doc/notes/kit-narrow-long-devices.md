@@ -7,3 +7,5 @@ At ss and 0 C, ngspice refused to start: BSIM4 parameter checking found a negati
 ## Fix
 
 Those devices are W=0.5 L=20, whose bin checks clean at all three corners. Before you add a long narrow device, load it once at ss_cold.
+
+The failure was seen in every bench at ss_cold of `signoff run signoff/oroagc.toml`, and the device check was a DC deck of the kit devices alone.

@@ -3,3 +3,5 @@
 Before each decision, stage1 and OUT are shorted so that xm6 is diode-connected at its trip point. The first version used a minimum transmission gate. When it opened, stage1 received about 1.4 mV of charge, which the slow first stage could not remove within 0.5 us. That much charge is worth roughly 30 uV at the input. The detector (xm7) was also a narrower device than xm6 and tripped about 80 mV above the reset level, so every positive decision needed extra swing.
 
 The switch is now an NMOS with a half-size dummy on each side, and xm6 is built as four copies of xm7. With these changes the detector trips at the reset level. At tt, every ±31 uV decision comes out right from either starting rail. The positive side still has the least margin: after a -1 mV decision it fails between +22 and +31 uV. If the calibration has to resolve finer than half an LSB, speed up the first stage before you trim the switch sizes.
+
+Figures in this note are from the schematic at tt, from the op-amp's block decks, which are not part of the project.

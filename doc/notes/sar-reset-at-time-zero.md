@@ -9,3 +9,5 @@ The first SAR reset its trim words to 10000 with set and clear flops. In an ngsp
 Every flop in rtl/sar.sv now clears to zero. The trim words are stored with their MSB inverted and the bit position is a counter, so the all-zero state of a fresh Verilator model is the reset state. CAL is the inverse of DONE for the same reason. If you add a register, give it a reset value of zero, or the model will start out of reset again.
 
 Note that the outputs still reach the analog core about 1 ns after time zero (the d_cosim output delay), so the operating point is solved with CAL, GTRIM and OTRIM low.
+
+The behaviour was seen in an ngspice co-simulation of the SAR with a stand-in core, which is not part of the project.

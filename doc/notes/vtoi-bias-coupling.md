@@ -7,3 +7,5 @@ The current limiters of the converter mirror (13 and 26 PMOS units of W=4 L=4) s
 ## Fix
 
 The limiters now have a gate line of their own, made by one NMOS unit into a PMOS diode inside vtoi, and their units are W=1 L=1 with a sixteenth of the gate area. The margin is 75 degrees at the top of the span and 89 at the bottom at tt. The loop bench keeps the whole core around the break, so a path like this one shows up there.
+
+Figures in this note are from the schematic, from `signoff sim signoff/oroagc.toml loop --corner tt` and a block deck of the op-amp and converter alone.

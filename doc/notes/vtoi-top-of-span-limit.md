@@ -7,3 +7,5 @@ When the bias change lowered the unit current by 5%, the quad's overdrive fell a
 ## Fix
 
 The degeneration is 13 kOhm, which puts 5 uA into the converter and 10 uA into the tail at the top of the span at tt. The limit now acts only past the span.
+
+Figures in this note are from the schematic at tt, from the loop bench and the gainlin sweep.
