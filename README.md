@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), taken from one `signoff run signoff/oroagc.toml`, whose table is build/signoff/oroagc/spec/table.md. Rows with 16 seeds give the worst seed. Nothing here comes from an extracted layout or from the behavioural model, neither of which exists yet. The first cut is designed at tt; the slow and fast corners are printed as they stand, and each miss is listed in signoff/pending.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads), taken from one `signoff run signoff/oroagc.toml`, whose table is build/signoff/oroagc/spec/table.md. Rows with 16 seeds give the worst seed. Nothing here comes from an extracted layout or from the behavioural model, neither of which exists yet. The first cut is designed at tt. The slow and fast corners are printed as they stand, and each miss is listed in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -49,10 +49,10 @@ The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to 
 | IBIAS | input | Reference current, 5 uA into the pin |
 | VINP, VINN | input | Differential input, DC-coupled, common mode 0.9 V |
 | VOUTP, VOUTN | output | Differential output, 2 pF each, common mode rising with gain from AVSS |
-| VCTL | input | Gain control, referred to AVSS; gain rises with VCTL - VCREF over +-0.15 V |
-| VCREF | output | Zero of the control, a quiet voltage near 0.44 V referred to AVSS; load it with no DC current |
+| VCTL | input | Gain control, referred to AVSS. Gain rises with VCTL - VCREF over +-0.15 V |
+| VCREF | output | Zero of the control, a quiet voltage near 0.44 V referred to AVSS. Load it with no DC current |
 | CLK | input | 1 MHz calibration clock |
-| RST_N | input | Active-low reset; calibration starts when it rises |
+| RST_N | input | Active-low reset. Calibration starts when it rises |
 | DONE | output | High once both trim words are frozen |
 
 Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past VCREF +-0.25 V the control is clamped and the gain stays at its end value. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
@@ -64,7 +64,7 @@ The project needs the sky130A PDK under $PDK_ROOT, ngspice 45 with vlnggen, Veri
 On a fresh machine, two commands do all the set-up:
 
 ```
-make demo    # installs numpy, scipy and pytest, builds the SAR library, runs the whole circuit at tt
+make demo    # installs requirements.txt with pip, builds the SAR library, runs the whole circuit at tt
 make test    # the tests, then signoff run on signoff/oroagc.toml (about 15 minutes on 8 cores)
 ```
 
@@ -80,4 +80,5 @@ make test    # the tests, then signoff run on signoff/oroagc.toml (about 15 minu
 | oroagc/ | Measurement code: the dB-linearity extractor and the tone fit |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | The design review table and the design notes |
+| scripts/ | The plot of the gain curve |
+| doc/ | The design review table, the design notes and the gain plot |
