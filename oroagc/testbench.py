@@ -51,7 +51,7 @@ def calibration_deck(title, stop_us, release_us=2.0):
              f".include {root / 'circuits/oroagc.sp'}",
              f".include {spice.standard_cells()}",
              f'.model sar_logic d_cosim(simulation="{spice.cosim_library()}")',
-             # The comparator's decisions need a tight truncation tolerance.
+             # The comparator's decisions need a tight relative tolerance.
              ".option reltol=1e-4",
              *supplies(),
              "vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)",
