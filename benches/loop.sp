@@ -43,9 +43,13 @@ cw_vgen  vgen  0 20f
 cw_vsrc  vsrc  0 20f
 cw_opout opout 0 15f
 cw_tail  tail  0 30f
+cw_outp  voutp 0 30f
+cw_outn  voutn 0 30f
 cw_isna  isna  0 40f
 cw_isnb  isnb  0 40f
 cw_vcref vcref 0 20f
+cw_vbn   vbn   0 50f
+cw_vbp   vbp   0 50f
 
 * loop break
 lbreak opout gate 1g
