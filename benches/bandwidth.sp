@@ -1,4 +1,5 @@
 bandwidth: -3 dB bandwidth at the top of the span, words 10000
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
 * supplies, and a reference current with a mirror's output resistance

@@ -1,4 +1,5 @@
 calibrate: oroagc from reset, trim words and branch balance
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")

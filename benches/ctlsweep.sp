@@ -1,4 +1,5 @@
 ctlsweep: gain and AVDD current with the control swept from AVSS to AVDD
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
 * supplies, and a reference current with a mirror's output resistance

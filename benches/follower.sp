@@ -1,4 +1,5 @@
 follower: peaking of the two flipped-voltage followers, gate to source node
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
 * supplies, and a reference current with a mirror's output resistance
@@ -41,7 +42,7 @@ foreach offset -0.15 0 0.15
   alter vctl ac = 1
   alter iref ac = 0
   ac dec 40 1k 1g
-  let gain = db(mag(v(xdut.xgen.xa) / v(xdut.xgen.vcp)))
+  let gain = db(mag(v(xdut.xgen.xcore.xa) / v(xdut.xgen.vcp)))
   let peak = vecmax(gain) - gain[0]
   echo control $offset peaking_a_db $&peak
   set peak = "$&peak"
@@ -54,7 +55,7 @@ alter vctl dc = $zero
 alter vctl ac = 0
 alter iref ac = 1u
 ac dec 40 1k 1g
-let gain = db(mag(v(xdut.xgen.xb) / v(vcref)))
+let gain = db(mag(v(xdut.xgen.xcore.xb) / v(vcref)))
 let peak = vecmax(gain) - gain[0]
 echo reference peaking_b_db $&peak
 set peak = "$&peak"

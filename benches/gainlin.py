@@ -18,6 +18,7 @@ POINTS = 31
 def ac_deck(gtrim, otrim):
     offsets = np.linspace(-SPAN_V, SPAN_V, POINTS)
     lines = ["* gainlin AC sweep", *spice.header_lines(),
+             f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
              ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
@@ -31,10 +32,10 @@ def ac_deck(gtrim, otrim):
         lines += [f"let vset = $vrefs + ({offset:.6f})",
                   "alter vctl dc = $&vset",
                   "op",
-                  "let vg5 = v(xdut.xgen.vg5)",
-                  "let vgs5 = @m.xdut.xgen.xm5.msky130_fd_pr__nfet_01v8_lvt[vgs]",
-                  "let vth5 = @m.xdut.xgen.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]",
-                  "let vds5 = @m.xdut.xgen.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]",
+                  "let vg5 = v(xdut.xgen.xdiv.vg5)",
+                  "let vgs5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vgs]",
+                  "let vth5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]",
+                  "let vds5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]",
                   "let head = v(avdd) - vg5",
                   "let ratio = vds5 / (vgs5 - vth5)",
                   f"echo {tag} $&head $&ratio"]

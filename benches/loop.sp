@@ -1,4 +1,6 @@
 loop: converter loop gain, broken at the op-amp output, whole core around it
+.include circuits/expgen.sp
+
 * The blocks are wired as in oroagc_core, except that the op-amp output reaches
 * the converter through a DC-closed, AC-open break, so every return path of the
 * core stays in the loop.

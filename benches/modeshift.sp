@@ -1,4 +1,5 @@
 modeshift: branch balance at zero control in calibration and in operation
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
 * supplies, and a reference current with a mirror's output resistance
@@ -29,16 +30,16 @@ set num_threads=1
 
 * calibration: the branches flow into the sense resistors
 op
-let ia = @m.xdut.xgen.xssa.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xgen.xssb.msky130_fd_pr__nfet_01v8[id]
+let ia = @m.xdut.xgen.xdiv.xssa.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdut.xgen.xdiv.xssb.msky130_fd_pr__nfet_01v8[id]
 let cal_pct = 200 * (ia - ib) / (ia + ib)
 set cal_pct = "$&cal_pct"
 
 * operation: the branches flow into the fold diodes
 alter vcal dc = 0
 op
-let ia = @m.xdut.xgen.xsfa.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xgen.xsfb.msky130_fd_pr__nfet_01v8[id]
+let ia = @m.xdut.xgen.xdiv.xsfa.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdut.xgen.xdiv.xsfb.msky130_fd_pr__nfet_01v8[id]
 let run_pct = 200 * (ia - ib) / (ia + ib)
 
 let shift_pct = run_pct - $cal_pct

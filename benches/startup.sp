@@ -1,4 +1,5 @@
 startup: AVDD ramped from 0 in 10 us, tail current settling
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
 * supplies ramp together; the reference current source, like a PMOS mirror,

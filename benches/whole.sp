@@ -1,4 +1,5 @@
 whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
+.include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")

@@ -47,6 +47,7 @@ def calibration_deck(title, stop_us, release_us=2.0):
     """oroagc from reset, printing the frozen words and the time to DONE."""
     root = spice.project_root()
     lines = [f"* {title}", *spice.header_lines(),
+             f".include {root / 'circuits/expgen.sp'}",
              f".include {root / 'circuits/oroagc_core.sp'}",
              f".include {root / 'circuits/oroagc.sp'}",
              f".include {spice.standard_cells()}",
