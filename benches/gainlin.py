@@ -13,6 +13,7 @@ from oroagc import dblin, spice  # noqa: E402
 from oroagc.testbench import SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
 
 POINTS = 31
+CORE = "xdut.xgen.xcore"
 
 
 def ac_deck(gtrim, otrim):
@@ -38,7 +39,10 @@ def ac_deck(gtrim, otrim):
                   "let vds5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]",
                   "let head = v(avdd) - vg5",
                   "let ratio = vds5 / (vgs5 - vth5)",
-                  f"echo {tag} $&head $&ratio"]
+                  f"let m3 = min(v({CORE}.xa) - v({CORE}.ya), v({CORE}.xb) - v({CORE}.yb))",
+                  f"let m4 = min(v({CORE}.s4a) - v({CORE}.xa), v({CORE}.s4b) - v({CORE}.xb))",
+                  f"let sink = min(v({CORE}.ya), v({CORE}.yb))",
+                  f"echo {tag} $&head $&ratio $&m3 $&m4 $&sink $&v(xdut.vgen)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -68,6 +72,10 @@ def main():
     print(f"otrim_code = {otrim}")
     print(f"vg5_headroom_v = {ends['bottom'][0]:.4f}")
     print(f"vds5_over_vov5 = {ends['top'][1]:.4f}")
+    print(f"vgen_bottom_mv = {ends['bottom'][5] * 1e3:.4f}")
+    print(f"m3_vsd_min_v = {min(ends['bottom'][2], ends['top'][2]):.4f}")
+    print(f"m4_vsd_min_v = {min(ends['bottom'][3], ends['top'][3]):.4f}")
+    print(f"sink_vds_min_v = {min(ends['bottom'][4], ends['top'][4]):.4f}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ xssb   DB CAL ISNB AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * fold mirrors, NMOS then PMOS, 1:1
 xfa    FA FA AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, keeps DA near 0.55 V at the sense voltage
 xfao   PA FA AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:1
-xpa    PA PA AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ long L holds the copy as VG5 swings
+xpa    PA PA AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ W/L 16 keeps VSD near 0.1 V at 9 uA, so the copy holds with VG5 0.25 V below AVDD
 xpao   VG5 PA AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ denominator into R
 xfb    FB FB AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches FA
 xfbo   PB FB AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 1:1
@@ -23,14 +23,16 @@ xpb    PB PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6
 xpbo   VGEN PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ numerator into M5
 
 * divider R and triode device M5
-xr     VG5 RET AVSS sky130_fd_pr__res_high_po w=0.5 l=170 $ 110 kOhm, Vov5 of 0.1 to 0.75 V over the span
-xm5    VGEN VG5 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=2 ad=0.81 as=0.81 pd=6.38 ps=6.38 $ beta5 near 1 mA/V2, VGEN of 70 mV at the top
+xr     VG5 RET AVSS sky130_fd_pr__res_high_po w=0.5 l=150 $ 97 kOhm, VG5 stays 0.25 V below AVDD at the bottom of the span at ss_cold
+xm5    VGEN VG5 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=2 ad=1.22 as=1.22 pd=9.78 ps=9.78 $ VGEN of 2.2 mV at the bottom of the span at tt, VDS5 below 0.8 Vov5 at the top
 
-* VGEN/2 divider
-xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=540 $ 500 kOhm, loads VGEN by under 1%
-xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=540 $ 500 kOhm
+* return divider at 0.45 VGEN
+* A ratio a little below one half takes up the triode's departure from the
+* square law at the top of the span, where VDS5 nears Vov5.
+xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=594 $ 550 kOhm, loads VGEN by under 1%
+xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=486 $ 450 kOhm
 
-* return node at VT5 + delta + VGEN/2
+* return node at VT5 + delta + 0.45 VGEN
 xrsrc  RIN VBT AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one trim unit, about 18 nA into the stack
 xrb    RIN RIN RMID AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the follower's VGS
 xra    RMID RMID VHALF AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of M5's threshold, W sets delta for the best line at tt
@@ -38,6 +40,6 @@ xff    RD RIN RET AVSS sky130_fd_pr__nfet_01v8_lvt w=11.8 l=4 ad=3.4 as=3.4 pd=2
 xffs   RET RD AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt sinks R's current
 xffb   ffb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 xffbc  RD VBPC ffb AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xcff   RD AVSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, follower compensation
+xcff   RD AVSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, holds the loop with 8 uA in R at the bottom of the span
 
 .ends expdiv
