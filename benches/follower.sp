@@ -3,7 +3,7 @@ follower: peaking of the level shifters, the quad's followers and the return fol
 .include circuits/oroagc_core.sp
 
 * supplies, and a reference current with a mirror's output resistance
-vavdd avdd 0 {vdd}
+vavdd avdd 0 dc {vdd} ac 0
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
 ribias avdd ibias 20meg
@@ -18,12 +18,18 @@ cloadp voutp 0 2p
 cloadn voutn 0 2p
 
 * control from a quiet source referred to AVSS, as a DAC would drive it
+* The control excites shifter A, follower A and the return follower, and supply
+* ripple reaches shifter B and follower B through VQ. Each loop's output is read
+* against its excitation, whose path to the loop's input only falls with
+* frequency, so a rise above the low-frequency response is the loop's own
+* peaking. A ratio of two inner nodes is not used, because the Miller
+* feedforward puts notches in the shifter output that such a ratio reads as peaks.
+* The return follower is judged by the quality factor of its output impedance,
+* seen as RET against the drop on R: the peak over the geometric mean of the
+* inductive value a decade below it and the capacitive value a decade above it.
 vctl vctl_src 0 dc 0.45 ac 0
 rctl vctl_src vctl 10k
 
-* AC currents into the shifters' common reference and into the return divider
-iq 0 xdut.xgen.xcore.vq dc 0 ac 0
-ihalf 0 xdut.xgen.xdiv.vhalf dc 0 ac 0
 
 * words at mid code, calibration off
 vcal cal 0 0
@@ -44,16 +50,25 @@ foreach offset -0.15 0 0.15
   let vset = $zero + $offset
   alter vctl dc = $&vset
   alter vctl ac = 1
-  alter iq ac = 0
-  alter ihalf ac = 0
+  alter vavdd ac = 0
   ac dec 40 1k 1g
-  let follower = db(mag(v(xdut.xgen.xcore.xa) / v(xdut.xgen.xcore.ga)))
-  let shifter = db(mag(v(xdut.xgen.xcore.ga) / v(xdut.xgen.vcp)))
+  let follower = db(mag(v(xdut.xgen.xcore.xa)))
+  let shifter = db(mag(v(xdut.xgen.xcore.ga)))
   let peak_follower = vecmax(follower) - follower[0]
   let peak_shifter = vecmax(shifter) - shifter[0]
-  echo control $offset follower_a_db $&peak_follower shifter_a_db $&peak_shifter
+  let zret = mag(v(xdut.xgen.xdiv.ret) / (v(xdut.xgen.xdiv.vg5) - v(xdut.xgen.xdiv.ret)))
+  let zmax = vecmax(zret)
+  meas ac f_peak max_at zret
+  let f_low = f_peak / 10
+  let f_high = f_peak * 10
+  meas ac z_low find zret at=f_low
+  meas ac z_high find zret at=f_high
+  let quality = zmax / sqrt(z_low * z_high * f_high / f_low)
+  let peak_return = quality
+  echo control $offset follower_a_db $&peak_follower shifter_a_db $&peak_shifter return_q $&peak_return
   set peak_follower = "$&peak_follower"
   set peak_shifter = "$&peak_shifter"
+  set peak_return = "$&peak_return"
   setplot const
   if $peak_follower > worst_follower
     let worst_follower = $peak_follower
@@ -61,29 +76,18 @@ foreach offset -0.15 0 0.15
   if $peak_shifter > worst_shifter
     let worst_shifter = $peak_shifter
   end
-
-  * return follower, driven through the replica stack
-  alter vctl ac = 0
-  alter ihalf ac = 1n
-  ac dec 40 1k 1g
-  let ret = db(mag(v(xdut.xgen.xdiv.ret) / v(xdut.xgen.xdiv.rin)))
-  let peak_return = vecmax(ret) - ret[0]
-  echo control $offset return_db $&peak_return
-  set peak_return = "$&peak_return"
-  setplot const
   if $peak_return > worst_return
     let worst_return = $peak_return
   end
 end
 
-* reference side at zero control, both shifters driven through VQ
+* reference side at zero control, driven through VQ by supply ripple
 alter vctl dc = $zero
 alter vctl ac = 0
-alter ihalf ac = 0
-alter iq ac = 1u
+alter vavdd ac = 1
 ac dec 40 1k 1g
-let follower = db(mag(v(xdut.xgen.xcore.xb) / v(xdut.xgen.xcore.gb)))
-let shifter = db(mag(v(xdut.xgen.xcore.gb) / v(xdut.xgen.xcore.vq)))
+let follower = db(mag(v(xdut.xgen.xcore.xb)))
+let shifter = db(mag(v(xdut.xgen.xcore.gb)))
 let peak_follower = vecmax(follower) - follower[0]
 let peak_shifter = vecmax(shifter) - shifter[0]
 echo reference follower_b_db $&peak_follower shifter_b_db $&peak_shifter
@@ -99,6 +103,6 @@ end
 
 echo peaking_db = $&worst_follower
 echo shifter_peaking_db = $&worst_shifter
-echo return_peaking_db = $&worst_return
+echo return_q = $&worst_return
 .endc
 .end

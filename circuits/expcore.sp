@@ -16,36 +16,50 @@ xrk6   rk5 VQ AVSS sky130_fd_pr__res_high_po w=0.35 l=90 $ bar
 xrqs   VQ VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two units, no cascode so VQ can sit at 0.3 V
 
 * level shifters, GA = VQ + VCP - VCREF and GB = VQ
+* Their offset adds to the quad's at 1.9% of imbalance per mV, so the pairs are large
+* and the mirrors are degenerated.
 * Each is a two-stage amplifier with two input pairs, so the pair on VCP and VCREF
 * and the pair on the output and VQ carry the same difference. Both shifters see
 * the same VCREF and VQ, and the hold switch sits ahead of them, so their
 * mismatch is trimmed with the quad's.
 xgat1  gas1 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units; no cascode, the tail has 0.3 V at ss_cold
-xgap1  gam VCP gas1 gas1 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ W/L 0.4, overdrive 0.24 V covers +-0.18 V; well on its source
-xgar1  gal VCREF gas1 gas1 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xgap1
+xgap1s gap1m VCP gas1 gas1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ two W=16 L=20 halves in series, W/L 0.4 over 640 um2; lvt offset is 10.9 mV um
+xgap1d gam VCP gap1m gas1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgar1s gar1m VCREF gas1 gas1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xgap1
+xgar1d gal VCREF gar1m gas1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
 xgat2  gas2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
-xgaf2  gal GA gas2 gas2 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ feedback pair, same as the input pair
-xgaq2  gam VQ gas2 gas2 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xgaf2
-xgan1  gal gal AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
-xgan2  gam gal AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
-xgao   GA gam AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output stage at the mirror's density, so no systematic offset
+xgaf2s gaf2m GA gas2 gas2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ feedback pair, same as the input pair
+xgaf2d gal GA gaf2m gas2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgaq2s gaq2m VQ gas2 gas2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xgaf2
+xgaq2d gam VQ gaq2m gas2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgan1  gal gal gan1 AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror diode, 128 um2 near moderate inversion; the mirror node must stay under 0.55 V at ff_hot
+xgad1  gan1 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=90 $ 30 kOhm degeneration lowers the mirror's share of the offset
+xgan2  gam gal gan2 AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror output
+xgad2  gan2 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=90 $ matches xgad1
+xgao   GA gam AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output stage at the mirror's density, so no systematic offset
 xgal   gals VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
 xgalc  GA VBPC gals AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ cascode, GA stays below 1.1 V
-xgac   gam gaz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF Miller capacitor, the quad gates are the second pole
-xgar   gaz GA AVSS sky130_fd_pr__res_high_po w=0.35 l=60 $ about 55 kOhm, twice 1/gm of xgao
+xgac   gam gaz sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF Miller capacitor; the quad gates, about 5 pF, are the second pole
+xgar   gaz GA AVSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 280 kOhm, puts the zero on the second pole
 xgbt1  gbs1 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ shifter B, the same as shifter A
-xgbp1  gbm VCREF gbs1 gbs1 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ input at zero control
-xgbr1  gbl VCREF gbs1 gbs1 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xgbp1
+xgbp1s gbp1m VCREF gbs1 gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ input at zero control
+xgbp1d gbm VCREF gbp1m gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgbr1s gbr1m VCREF gbs1 gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xgbp1
+xgbr1d gbl VCREF gbr1m gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
 xgbt2  gbs2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
-xgbf2  gbl GB gbs2 gbs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ feedback pair
-xgbq2  gbm VQ gbs2 gbs2 sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matches xgbf2
-xgbn1  gbl gbl AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
-xgbn2  gbm gbl AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
-xgbo   GB gbm AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output stage
+xgbf2s gbf2m GB gbs2 gbs2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ feedback pair, same as the input pair
+xgbf2d gbl GB gbf2m gbs2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgbq2s gbq2m VQ gbs2 gbs2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ matches xgbf2
+xgbq2d gbm VQ gbq2m gbs2 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
+xgbn1  gbl gbl gbn1 AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror diode, 128 um2 near moderate inversion; the mirror node must stay under 0.55 V at ff_hot
+xgbd1  gbn1 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=90 $ 30 kOhm degeneration lowers the mirror's share of the offset
+xgbn2  gbm gbl gbn2 AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ mirror output
+xgbd2  gbn2 AVSS AVSS sky130_fd_pr__res_high_po w=1 l=90 $ matches xgbd1
+xgbo   GB gbm AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ output stage
 xgbl   gbls VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
 xgblc  GB VBPC gbls AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ cascode
-xgbc   gbm gbz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
-xgbr   gbz GB AVSS sky130_fd_pr__res_high_po w=0.35 l=60 $ nulling resistor
+xgbc   gbm gbz sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xgbr   gbz GB AVSS sky130_fd_pr__res_high_po w=0.35 l=300 $ nulling resistor
 
 * shunt current limit, 12 uA each, on a gate line of its own
 * The limit bounds the quad's current when the control is driven past the
@@ -56,15 +70,22 @@ xl4d   l4g l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xl4a   s4a l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 $ 24 units, IQ plus 3.8 IQ
 xl4b   s4b l4g AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 $ same for branch B
 
+* sink gate line, one bias unit into a diode of the sinks' own size
+* A long sink matches four times better than the bias block's L=4 unit but carries
+* more current at the same gate voltage, so it gets a diode of its own.
+xqp    qp VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+xqpc   VBQ VBPC qp AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xqd    VBQ VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, the same size as one sink unit
+
 * flipped-voltage followers, IQ = 2.5 uA each
 xm3a   YA GA XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M1
 xm4a   XA YA s4a s4a sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
-xsa    sa VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
+xsa    sa VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsac   YA VBNC sa AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, follower loop compensation
 xm3b   YB GB XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M2
 xm4b   XB YB s4b s4b sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
-xsb    sb VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ IQ, five units
+xsb    sb VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsbc   YB VBNC sb AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
