@@ -5,7 +5,7 @@
 * gate common mode, one M3 VSG and K below AVDD
 * K is the replica's current on R_K, 0.53 V at tt. R_K rises at the slow corner and
 * falls at the fast one, which is the way the followers' window moves.
-xrq1   RP RP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=8.5 ad=1.39 as=1.39 pd=10.4 ps=10.4 $ one fifth of M3 per finger, two fingers at two units keep M3's density
+xrq1   RP RP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=8.5 ad=1.39 as=1.39 pd=10.4 ps=10.4 $ two fingers at two sink units, near M3's current density
 xrq2   RP RP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=8.5 ad=1.39 as=1.39 pd=10.4 ps=10.4 $ second finger
 xrk1   RP rk1 AVSS sky130_fd_pr__res_high_po w=0.35 l=90 $ R_K in six straight bars, about 570 kOhm in all
 xrk2   rk1 rk2 AVSS sky130_fd_pr__res_high_po w=0.35 l=90 $ bar
@@ -78,20 +78,20 @@ xqpc   VBQ VBPC qp AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xqd    VBQ VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, the same size as one sink unit
 
 * flipped-voltage followers, IQ = 2.5 uA each
-xm3a   YA GA XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M1
+xm3a   YA GA XA XA sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ matched to M1
 xm4a   XA YA s4a s4a sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
 xsa    sa VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsac   YA VBNC sa AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, follower loop compensation
-xm3b   YB GB XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ matched to M2
+xm3b   YB GB XB XB sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ matched to M2
 xm4b   XB YB s4b s4b sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
 xsb    sb VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsbc   YB VBNC sb AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
 xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * cross-coupled pair, wells on own sources
-xm1    DA GA XB XB sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ Vov about 0.21 V at IQ, so +-0.15 V spans u of about +-0.5 as measured; 204 um2 for offset
-xm2    DB GB XA XA sky130_fd_pr__pfet_01v8_lvt w=24 l=8.5 ad=7 as=7 pd=48.6 ps=48.6 $ same as M1
+xm1    DA GA XB XB sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ W/L 3.1, the widest that keeps the line error at ss_cold under 0.9 dB; 221 um2
+xm2    DB GB XA XA sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ same as M1
 
 * trim bias, one NMOS unit into 27 trim units
 xtbn   tbn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA

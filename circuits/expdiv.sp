@@ -23,19 +23,19 @@ xpb    PB PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6
 xpbo   VGEN PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ numerator into M5
 
 * divider R and triode device M5
-xr     VG5 RET AVSS sky130_fd_pr__res_high_po w=0.5 l=150 $ 97 kOhm, VG5 stays 0.25 V below AVDD at the bottom of the span at ss_cold
-xm5    VGEN VG5 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=2 ad=1.22 as=1.22 pd=9.78 ps=9.78 $ VGEN of 2.2 mV at the bottom of the span at tt, VDS5 below 0.8 Vov5 at the top
+xr     VG5 RET AVSS sky130_fd_pr__res_high_po w=0.5 l=130 $ 84 kOhm, keeps VG5 0.25 V below AVDD at the bottom of the span at ss_cold and Vov5 out of mobility loss
+xm5    VGEN VG5 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ VGEN of 2.1 mV at the bottom of the span at tt, VDS5 below Vov5 at the top
 
-* return divider at 0.45 VGEN
+* return divider at 0.40 VGEN
 * A ratio a little below one half takes up the triode's departure from the
 * square law at the top of the span, where VDS5 nears Vov5.
-xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=594 $ 550 kOhm, loads VGEN by under 1%
-xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=486 $ 450 kOhm
+xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=648 $ 600 kOhm, loads VGEN by under 1%
+xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=432 $ 400 kOhm
 
-* return node at VT5 + delta + 0.45 VGEN
+* return node at VT5 + delta + 0.40 VGEN
 xrsrc  RIN VBT AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one trim unit, about 18 nA into the stack
 xrb    RIN RIN RMID AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the follower's VGS
-xra    RMID RMID VHALF AVSS sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of M5's threshold, W sets delta for the best line at tt
+xra    RMID RMID VHALF AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ replica of M5's threshold; W sets delta for the best line over the three corners
 xff    RD RIN RET AVSS sky130_fd_pr__nfet_01v8_lvt w=11.8 l=4 ad=3.4 as=3.4 pd=24.4 ps=24.4 $ 28x xrb for 28x its current
 xffs   RET RD AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt sinks R's current
 xffb   ffb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA

@@ -11,7 +11,7 @@ xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 
 * converter device and degeneration
 xmc    pd g VSRC AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower inside the op-amp loop, 86 nA to 5 uA
-xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=110 $ 37 kOhm, 4.5 uA at the top of the span; same type as the loads
+xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=104 $ 35 kOhm, about 5 uA at the top of the span; same type as the loads
 
 * current limit, 6.5 uA in and 13 uA out, drops under 0.1 V below the limit
 * The limiter has its own gate line. Its devices sit in triode, and their gate
