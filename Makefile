@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/oroagc.toml
 
-.PHONY: setup cosim demo test pytest signoff plots clean
+.PHONY: setup cosim demo test pytest signoff plots clean seeds crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,3 +43,11 @@ plots: setup cosim
 	$(SIGNOFF) sim $(CONFIG) gainlin --corner tt
 	$(PYTHON) scripts/plot_gain.py build/signoff/oroagc.sim.gainlin/spec/gainlin/tt/sweep.txt \
 		doc/gain_vs_control.png --label "schematic, tt, signoff sim signoff/oroagc.toml gainlin --corner tt"
+
+# gainlin over the 16 mismatch seeds at tt, recorded in doc/seeds.md
+seeds: setup cosim
+	$(PYTHON) scripts/seeds.py
+
+# each block's shortest bench at the crossings, recorded in doc/crossings.md
+crossings: setup cosim
+	$(PYTHON) scripts/crossings.py
