@@ -43,3 +43,14 @@ plots: setup cosim
 	$(SIGNOFF) sim $(CONFIG) gainlin --corner tt
 	$(PYTHON) scripts/plot_gain.py build/signoff/oroagc.sim.gainlin/spec/gainlin/tt/sweep.txt \
 		doc/gain_vs_control.png --label "schematic, tt, signoff sim signoff/oroagc.toml gainlin --corner tt"
+
+# Generator core layout, drawn by klayout.db
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: gds layout-plot
+
+gds:
+	$(LAYOUT_PYTHON) layout/expcore.py
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
