@@ -53,4 +53,4 @@ gds:
 	$(LAYOUT_PYTHON) layout/expcore.py
 
 layout-plot: gds
-	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png

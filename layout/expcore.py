@@ -12,7 +12,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 
 SD = 0.8          # contact region beside each gate
 PITCH = 0.64      # channel track pitch
-TRUNK = 1.0       # trunk pitch in the left margin
+TRUNK = 0.8       # trunk pitch in the left margin
 
 layout = db.Layout()
 layout.dbu = 0.001
