@@ -13,6 +13,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 SD = 0.8          # contact region beside each gate
 PITCH = 0.64      # channel track pitch
 TRUNK = 0.8       # trunk pitch in the left margin
+PORTS = "AVDD AVSS VCP VCREF GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DA DB VBT VBN VBNC VBP VBPC".split()
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -32,6 +33,7 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+# collect one row of devices and the pins that its channel serves
 class Row:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
@@ -48,7 +50,7 @@ class Row:
         self.well = (kind, well)
 
 
-# one contact column on diffusion or tap, pin on metal 1
+# draw one contact column, pin on metal 1
 def column(row, x, y, height):
     count = max(1, int((height - 0.29) / 0.36) + 1)
     first = y + height / 2 - (count - 1) * 0.18
@@ -60,7 +62,7 @@ def column(row, x, y, height):
     return last + 0.145
 
 
-# well tie: n-tap in a PMOS well, p-tap to the substrate
+# draw a well tie: n-tap in an n-well, p-tap in the substrate
 def tap(row, kind, net, height):
     cell, x = row.cell, row.x
     rect(cell, "tap", x, 0, x + 0.42, height)
@@ -70,8 +72,9 @@ def tap(row, kind, net, height):
     row.tapped = row.x
 
 
-# transistor with gates in series along one diffusion; diffs and gates are nets
-# Taps go in wherever diffusion would sit more than 13.5 um from one, for the latch-up rules.
+# draw gates in series along one diffusion
+# A tap goes in wherever diffusion would sit more than 13.5 um from one, to meet the
+# 15 um latch-up rules (LU.2, LU.3), and a longer device gets one on each side.
 def mos(row, kind, diffs, gates, lengths, width, bulk, lvt=False):
     row.advance(kind, bulk if kind == "p" else "sub")
     span = sum(lengths) + SD * len(diffs)
@@ -111,12 +114,12 @@ def single(row, kind, drain, gate, source, length, width, bulk, **options):
     mos(row, kind, [source, drain], [gate], [length], width, bulk, **options)
 
 
-# res_high_po bars of width 0.35, standing, ends on metal 1
+# draw standing res_high_po bars of width 0.35
 def resistors(row, bars):
     row.advance("r", None)
-    start, tallest = row.x, 0
-    for first, second, length in bars:
-        cell, x = row.cell, row.x + 0.175
+    cell, start, tallest = row.cell, row.x, 0
+    for k, (first, second, length) in enumerate(bars):
+        x = start + 0.175 + 2.0 * k
         height = length + 4.32
         tallest = max(tallest, height)
         rect(cell, "poly", x - 0.175, 0, x + 0.175, height)
@@ -129,13 +132,12 @@ def resistors(row, bars):
             rect(cell, "m1", x - 0.145, y + 0.14, x + 0.145, y + 2.02)
         rect(cell, "m1", x - 0.145, height - 0.43, x + 0.945, height - 0.14)
         row.pins += [(x, 2.02, first, "m1"), (x + 0.8, height - 0.14, second, "m1")]
-        row.x = x + 1.825
     for layer, margin in (("rpm", 0.5), ("psdm", 0.45), ("npc", 0.4)):
-        rect(row.cell, layer, start - margin, -margin, row.x - 1.65 + margin, tallest + margin)
-    row.x -= 1.0
+        rect(cell, layer, start - margin, -margin, x + 0.175 + margin, tallest + margin)
+    row.x = x + 0.945
 
 
-# MIM capacitor, top plate first; both plates reach the channel on metal 3
+# draw a MIM capacitor, both plates led to the channel on metal 3
 def mim(row, plate, bottom, side):
     row.advance("c", None)
     cell, x = row.cell, row.x
@@ -154,13 +156,14 @@ def mim(row, plate, bottom, side):
     row.x = x + side + 1.0
 
 
-# devices by letter, placed in the order given
+# place devices by letter in the given order
 def place(row, kind, devices, order, length, width, lvt=False):
     for letter in order:
         drain, gate, source, bulk = devices[letter]
         single(row, kind, drain, gate, source, length, width, bulk, lvt=lvt)
 
 
+# run each net of a row on its own metal 2 track below it
 def channel(row):
     nets = []
     for x, y, net, layer in sorted(row.pins):
@@ -177,16 +180,16 @@ def channel(row):
             square(row.cell, "via2", x, track, 0.2)
 
 
-PORTS = "AVDD AVSS VCP VCREF GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 DA DB VBT VBN VBNC VBP VBPC".split()
 rows = []
 
 
+# start a row
 def new_row(name):
     rows.append(Row(name))
     return rows[-1]
 
 
-# passives: R_K, nulling resistors, Miller and follower capacitors
+# place R_K, the nulling resistors, Miller and follower capacitors
 row = new_row("passives")
 resistors(row, [("RP", "rk1", 90), ("rk1", "rk2", 90), ("rk2", "rk3", 90), ("rk3", "rk4", 90),
                 ("rk4", "rk5", 90), ("rk5", "VQ", 90), ("gaz", "GA", 60), ("gbz", "GB", 60)])
@@ -195,7 +198,7 @@ mim(row, "gbm", "gbz", 40)
 mim(row, "YA", "AVDD", 22)
 mim(row, "YB", "AVDD", 22)
 
-# shifter input pairs, each pair in the well of its common source
+# place the shifter pairs, each in the well of its common source
 row = new_row("shifter_inputs")
 place(row, "p", {"p": ("gam", "VCP", "gas1", "gas1"), "r": ("gal", "VCREF", "gas1", "gas1"),
                  "q": ("gbm", "VCREF", "gbs1", "gbs1"), "s": ("gbl", "VCREF", "gbs1", "gbs1")}, "prrpqssq", 20, 4, lvt=True)
@@ -205,16 +208,16 @@ place(row, "p", {"f": ("gal", "GA", "gas2", "gas2"), "q": ("gam", "VQ", "gas2", 
                  "g": ("gbl", "GB", "gbs2", "gbs2"), "r": ("gbm", "VQ", "gbs2", "gbs2")}, "fqqfgrrg", 20, 4, lvt=True)
 single(row, "p", "RP", "RP", "AVDD", 8.5, 4.8, "AVDD", lvt=True)
 
-# cross-quad of M1, M2, M3a and M3b, wells on XB and XA
+# place the cross-quad of M1, M2, M3a and M3b
 quad = {"1": ("DA", "GA", "XB", "XB"), "b": ("YB", "GB", "XB", "XB"),
         "2": ("DB", "GB", "XA", "XA"), "a": ("YA", "GA", "XA", "XA")}
 place(new_row("quad_upper"), "p", quad, "1b2aa2b1", 8.5, 6, lvt=True)
 place(new_row("quad_lower"), "p", quad, "2a1bb1a2", 8.5, 6, lvt=True)
 
-# shunts M4a and M4b, each finger in the well of its own source
+# place the shunts, each finger in the well of its source
 place(new_row("shunts"), "p", {"a": ("XA", "YA", "s4a", "s4a"), "b": ("XB", "YB", "s4b", "s4b")}, "abba", 1, 10)
 
-# shifter tails, output stages and cascodes, trim cascode diode
+# place shifter tails, output sources and the cascode diode
 row = new_row("tails")
 place(row, "p", {"a": ("gas1", "VBP", "AVDD", "AVDD"), "b": ("gbs1", "VBP", "AVDD", "AVDD"),
                  "c": ("gas2", "VBP", "AVDD", "AVDD"), "d": ("gbs2", "VBP", "AVDD", "AVDD"),
@@ -222,35 +225,35 @@ place(row, "p", {"a": ("gas1", "VBP", "AVDD", "AVDD"), "b": ("gbs1", "VBP", "AVD
 place(row, "p", {"a": ("GA", "VBPC", "gals", "AVDD"), "b": ("GB", "VBPC", "gbls", "AVDD")}, "abba", 2, 4)
 single(row, "p", "VBTC", "VBTC", "AVDD", 20, 0.5, "AVDD")
 
-# shunt current limiters, interdigitated about their diode
+# place the limiters about their diode
 place(new_row("limiters"), "p", {"a": ("s4a", "l4g", "AVDD", "AVDD"), "b": ("s4b", "l4g", "AVDD", "AVDD"),
                                  "d": ("l4g", "l4g", "AVDD", "AVDD")}, "ab" * 12 + "d" + "ba" * 12, 1, 1)
 
-# trim steering, dump switches and bit complements
+# place trim steering, dump switches and inverters
 row = new_row("steering")
 for bit in "43210":
     single(row, "p", "DA", f"g{bit}b", f"t{bit}", 0.5, 0.42, "AVDD")
     single(row, "p", "AVSS", f"GTRIM{bit}", f"t{bit}", 0.5, 0.42, "AVDD")
     single(row, "p", f"g{bit}b", f"GTRIM{bit}", "AVDD", 0.15, 0.84, "AVDD")
 
-# NMOS: shifter mirrors and outputs, R_K sink, limiter and trim bias sinks
+# place the shifter mirrors and outputs in halves, then the bias sinks
 row = new_row("nmos_bias")
 place(row, "n", {"a": ("gal", "gal", "AVSS", "AVSS"), "b": ("gam", "gal", "AVSS", "AVSS"), "c": ("GA", "gam", "AVSS", "AVSS"),
                  "d": ("gbl", "gbl", "AVSS", "AVSS"), "e": ("gbm", "gbl", "AVSS", "AVSS"), "f": ("GB", "gbm", "AVSS", "AVSS")},
-      "abcdef", 4, 4)
+      "abbaccdeedff", 4, 2)
 place(row, "n", {"q": ("VQ", "VBN", "AVSS", "AVSS"), "l": ("l4n", "VBN", "AVSS", "AVSS"),
                  "t": ("tbn", "VBN", "AVSS", "AVSS"), "c": ("tcn", "VBN", "AVSS", "AVSS")}, "qlqtc", 4, 1)
 place(row, "n", {"l": ("l4g", "VBNC", "l4n", "AVSS"), "t": ("VBT", "VBNC", "tbn", "AVSS"),
                  "c": ("VBTC", "VBNC", "tcn", "AVSS")}, "ltc", 2, 1)
 
-# IQ sinks interdigitated, then the inverters' NMOS
+# place the IQ sinks interdigitated, then the inverters
 row = new_row("nmos_sinks")
-place(row, "n", {"a": ("sa", "VBN", "AVSS", "AVSS"), "b": ("sb", "VBN", "AVSS", "AVSS")}, "ababababab", 4, 1)
-place(row, "n", {"a": ("YA", "VBNC", "sa", "AVSS"), "b": ("YB", "VBNC", "sb", "AVSS")}, "ababababab", 2, 1)
+place(row, "n", {"a": ("sa", "VBN", "AVSS", "AVSS"), "b": ("sb", "VBN", "AVSS", "AVSS")}, "abbaababba", 4, 1)
+place(row, "n", {"a": ("YA", "VBNC", "sa", "AVSS"), "b": ("YB", "VBNC", "sb", "AVSS")}, "abbaababba", 2, 1)
 for bit in "43210":
     single(row, "n", f"g{bit}b", f"GTRIM{bit}", "AVSS", 0.15, 0.42, "AVSS")
 
-# kIQ and trim array: 96 units in common centroid, pairs mirrored through the centre
+# deal the 96 kIQ, trim and trim bias units in pairs mirrored through the centre
 GROUPS = {"kb": ("kb", "DB", 27), "ka": ("ka", "DA", 11), "t4": ("t4s", "t4", 16), "t3": ("t3s", "t3", 8),
           "t2": ("t2s", "t2", 4), "t1": ("t1s", "t1", 2), "t0": ("t0s", "t0", 1), "tb": ("tbp", "VBT", 27)}
 COLUMNS, LINES = 12, 8
@@ -262,6 +265,8 @@ for k, spot in enumerate(halves):
     name = max(GROUPS, key=lambda g: (GROUPS[g][2] // 2) * (k + 1) / len(halves) - dealt[g])
     dealt[name] += 1
     grid[spot] = grid[(COLUMNS - 1 - spot[0], LINES - 1 - spot[1])] = name
+
+# place the array inside a ring of dummies
 for r in range(-1, LINES + 1):
     row = new_row(f"array_{r + 1}")
     for c in range(-1, COLUMNS + 1):
@@ -271,7 +276,7 @@ for r in range(-1, LINES + 1):
         else:
             mos(row, "p", ["AVDD"] * 3, ["AVDD"] * 2, [8, 1], 0.42, "AVDD")
 
-# channels, trunks for nets that leave a row, then rows stacked downward
+# route the rows, give a trunk to every port and every net that leaves its row
 for row in rows:
     channel(row)
 seen = {}
@@ -280,6 +285,8 @@ for row in rows:
         seen[net] = seen.get(net, 0) + 1
 trunks = [net for net in PORTS] + sorted(net for net, count in seen.items() if count > 1 and net not in PORTS)
 trunk_x = {net: -3.0 - k * TRUNK for k, net in enumerate(trunks)}
+
+# stack the rows downward and tie their tracks to the trunks
 offset, reach = 0.0, {}
 for row in rows:
     for net, track in row.tracks.items():
@@ -294,6 +301,8 @@ for row in rows:
         if net in trunk_x:
             reach.setdefault(net, []).append(offset + track)
     offset += box.bottom * layout.dbu - 1.5
+
+# draw the trunks and label the ports
 for net, x in trunk_x.items():
     low, high = min(reach[net]), max(reach[net]) + (1.0 if net in PORTS else 0)
     rect(top, "m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
@@ -302,6 +311,7 @@ for net, x in trunk_x.items():
         top.shapes(index["m3label"]).insert(db.Text(net, db.Trans(nm(x), nm(high - 0.2))))
 top.flatten(-1, True)
 
+# write the GDS
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/expcore.gds")
 print(f"expcore: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
