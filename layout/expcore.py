@@ -51,9 +51,9 @@ class Row:
 
 
 # draw one contact column, pin on metal 1
-def column(row, x, y, height):
+def column(row, x, height):
     count = max(1, int((height - 0.29) / 0.36) + 1)
-    first = y + height / 2 - (count - 1) * 0.18
+    first = height / 2 - (count - 1) * 0.18
     for k in range(count):
         square(row.cell, "licon", x, first + k * 0.36, 0.17)
         square(row.cell, "mcon", x, first + k * 0.36, 0.17)
@@ -67,7 +67,7 @@ def tap(row, kind, net, height):
     cell, x = row.cell, row.x
     rect(cell, "tap", x, 0, x + 0.42, height)
     rect(cell, "nsdm" if kind == "p" else "psdm", x - 0.13, -0.13, x + 0.55, height + 0.13)
-    row.pins.append((x + 0.21, column(row, x + 0.21, 0, height), net, "m1"))
+    row.pins.append((x + 0.21, column(row, x + 0.21, height), net, "m1"))
     row.x += 0.42
     row.tapped = row.x
 
@@ -85,7 +85,7 @@ def mos(row, kind, diffs, gates, lengths, width, bulk, lvt=False):
     cell, x0 = row.cell, row.x
     x = x0
     for k, net in enumerate(diffs):
-        row.pins.append((x + SD / 2, column(row, x + SD / 2, 0, width), net, "m1"))
+        row.pins.append((x + SD / 2, column(row, x + SD / 2, width), net, "m1"))
         x += SD
         if k < len(gates):
             length, centre = lengths[k], x + lengths[k] / 2
