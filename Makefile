@@ -51,3 +51,14 @@ seeds: setup cosim
 # each block's shortest bench at the crossings, recorded in doc/crossings.md
 crossings: setup cosim
 	$(PYTHON) scripts/crossings.py
+
+# Generator core layout, drawn by klayout.db
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: gds layout-plot
+
+gds:
+	$(LAYOUT_PYTHON) layout/expcore.py
+
+layout-plot: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
