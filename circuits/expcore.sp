@@ -40,7 +40,9 @@ xgao   GA gam AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6
 xgal   gals VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
 xgalc  GA VBPC gals AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ cascode, GA stays below 1.1 V
 xgac   gam gaz sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF Miller capacitor; the quad gates, about 5 pF, are the second pole
-xgar   gaz GA AVSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 280 kOhm, puts the zero on the second pole
+xgaz1  gaz gaz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 280 kOhm in three bars, puts the zero on the second pole
+xgaz2  gaz1 gaz2 AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bar
+xgaz3  gaz2 GA AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bar
 xgbt1  gbs1 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ shifter B, the same as shifter A
 xgbp1s gbp1m VCREF gbs1 gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ input at zero control
 xgbp1d gbm VCREF gbp1m gbs1 sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ drain half
@@ -59,7 +61,9 @@ xgbo   GB gbm AVSS AVSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.6
 xgbl   gbls VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ two units
 xgblc  GB VBPC gbls AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ cascode
 xgbc   gbm gbz sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-xgbr   gbz GB AVSS sky130_fd_pr__res_high_po w=0.35 l=300 $ nulling resistor
+xgbz1  gbz gbz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ nulling resistor in three bars
+xgbz2  gbz1 gbz2 AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bar
+xgbz3  gbz2 GB AVSS sky130_fd_pr__res_high_po w=0.35 l=100 $ bar
 
 * shunt current limit, 12 uA each, on a gate line of its own
 * The limit bounds the quad's current when the control is driven past the

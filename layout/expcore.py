@@ -114,16 +114,16 @@ def single(row, kind, drain, gate, source, length, width, bulk, **options):
     mos(row, kind, [source, drain], [gate], [length], width, bulk, **options)
 
 
-# draw standing res_high_po bars of width 0.35
-def resistors(row, bars):
+# draw standing res_high_po bars
+def resistors(row, bars, width=0.35):
     row.advance("r", None)
-    cell, start, tallest = row.cell, row.x, 0
+    cell, start, tallest, half = row.cell, row.x, 0, width / 2
     for k, (first, second, length) in enumerate(bars):
-        x = start + 0.175 + 2.0 * k
+        x = start + half + (1.65 + width) * k
         height = length + 4.32
         tallest = max(tallest, height)
-        rect(cell, "poly", x - 0.175, 0, x + 0.175, height)
-        rect(cell, "polyres", x - 0.175, 2.16, x + 0.175, 2.16 + length)
+        rect(cell, "poly", x - half, 0, x + half, height)
+        rect(cell, "polyres", x - half, 2.16, x + half, 2.16 + length)
         for y in (0, height - 2.16):
             rect(cell, "licon", x - 0.095, y + 0.08, x + 0.095, y + 2.08)
             rect(cell, "li", x - 0.175, y, x + 0.175, y + 2.16)
@@ -133,7 +133,7 @@ def resistors(row, bars):
         rect(cell, "m1", x - 0.145, height - 0.43, x + 0.945, height - 0.14)
         row.pins += [(x, 2.02, first, "m1"), (x + 0.8, height - 0.14, second, "m1")]
     for layer, margin in (("rpm", 0.5), ("psdm", 0.45), ("npc", 0.4)):
-        rect(cell, layer, start - margin, -margin, x + 0.175 + margin, tallest + margin)
+        rect(cell, layer, start - margin, -margin, x + half + margin, tallest + margin)
     row.x = x + 0.945
 
 
@@ -192,27 +192,38 @@ def new_row(name):
 # place R_K, the nulling resistors, Miller and follower capacitors
 row = new_row("passives")
 resistors(row, [("RP", "rk1", 90), ("rk1", "rk2", 90), ("rk2", "rk3", 90), ("rk3", "rk4", 90),
-                ("rk4", "rk5", 90), ("rk5", "VQ", 90), ("gaz", "GA", 60), ("gbz", "GB", 60)])
-mim(row, "gam", "gaz", 40)
-mim(row, "gbm", "gbz", 40)
+                ("rk4", "rk5", 90), ("rk5", "VQ", 90), ("gaz", "gaz1", 100), ("gaz1", "gaz2", 100),
+                ("gaz2", "GA", 100), ("gbz", "gbz1", 100), ("gbz1", "gbz2", 100), ("gbz2", "GB", 100)])
+row.x += 1.0
+resistors(row, [("gan1", "AVSS", 90), ("gan2", "AVSS", 90), ("gbn1", "AVSS", 90), ("gbn2", "AVSS", 90)], 1.0)
+mim(row, "gam", "gaz", 50)
+mim(row, "gbm", "gbz", 50)
 mim(row, "YA", "AVDD", 22)
 mim(row, "YB", "AVDD", 22)
 
-# place the shifter pairs, each in the well of its common source
-row = new_row("shifter_inputs")
-place(row, "p", {"p": ("gam", "VCP", "gas1", "gas1"), "r": ("gal", "VCREF", "gas1", "gas1"),
-                 "q": ("gbm", "VCREF", "gbs1", "gbs1"), "s": ("gbl", "VCREF", "gbs1", "gbs1")}, "prrpqssq", 20, 4, lvt=True)
-single(row, "p", "RP", "RP", "AVDD", 8.5, 4.8, "AVDD", lvt=True)
-row = new_row("shifter_feedback")
-place(row, "p", {"f": ("gal", "GA", "gas2", "gas2"), "q": ("gam", "VQ", "gas2", "gas2"),
-                 "g": ("gbl", "GB", "gbs2", "gbs2"), "r": ("gbm", "VQ", "gbs2", "gbs2")}, "fqqfgrrg", 20, 4, lvt=True)
-single(row, "p", "RP", "RP", "AVDD", 8.5, 4.8, "AVDD", lvt=True)
+# place the shifter pairs in the well of their common source, each half of a series pair
+# on its own diffusion so that a tap sits within 15 um of every point
+def pairs(name, devices, order):
+    row = new_row(name)
+    for letter in order:
+        drain, gate, middle, source = devices[letter]
+        mos(row, "p", [source, middle], [gate], [20], 8, source, lvt=True)
+        mos(row, "p", [middle, drain], [gate], [20], 8, source, lvt=True)
+    return row
+
+
+pairs("shifter_a_inputs", {"p": ("gam", "VCP", "gap1m", "gas1"), "r": ("gal", "VCREF", "gar1m", "gas1")}, "prrp")
+single(rows[-1], "p", "RP", "RP", "AVDD", 8.5, 4.8, "AVDD", lvt=True)
+pairs("shifter_b_inputs", {"p": ("gbm", "VCREF", "gbp1m", "gbs1"), "r": ("gbl", "VCREF", "gbr1m", "gbs1")}, "prrp")
+single(rows[-1], "p", "RP", "RP", "AVDD", 8.5, 4.8, "AVDD", lvt=True)
+pairs("shifter_a_feedback", {"f": ("gal", "GA", "gaf2m", "gas2"), "q": ("gam", "VQ", "gaq2m", "gas2")}, "fqqf")
+pairs("shifter_b_feedback", {"f": ("gbl", "GB", "gbf2m", "gbs2"), "q": ("gbm", "VQ", "gbq2m", "gbs2")}, "fqqf")
 
 # place the cross-quad of M1, M2, M3a and M3b
 quad = {"1": ("DA", "GA", "XB", "XB"), "b": ("YB", "GB", "XB", "XB"),
         "2": ("DB", "GB", "XA", "XA"), "a": ("YA", "GA", "XA", "XA")}
-place(new_row("quad_upper"), "p", quad, "1b2aa2b1", 8.5, 6, lvt=True)
-place(new_row("quad_lower"), "p", quad, "2a1bb1a2", 8.5, 6, lvt=True)
+place(new_row("quad_upper"), "p", quad, "1b2aa2b1", 8.5, 6.5, lvt=True)
+place(new_row("quad_lower"), "p", quad, "2a1bb1a2", 8.5, 6.5, lvt=True)
 
 # place the shunts, each finger in the well of its source
 place(new_row("shunts"), "p", {"a": ("XA", "YA", "s4a", "s4a"), "b": ("XB", "YB", "s4b", "s4b")}, "abba", 1, 10)
@@ -224,6 +235,8 @@ place(row, "p", {"a": ("gas1", "VBP", "AVDD", "AVDD"), "b": ("gbs1", "VBP", "AVD
                  "e": ("gals", "VBP", "AVDD", "AVDD"), "f": ("gbls", "VBP", "AVDD", "AVDD")}, "abcddcbaeffe", 4, 4)
 place(row, "p", {"a": ("GA", "VBPC", "gals", "AVDD"), "b": ("GB", "VBPC", "gbls", "AVDD")}, "abba", 2, 4)
 single(row, "p", "VBTC", "VBTC", "AVDD", 20, 0.5, "AVDD")
+single(row, "p", "qp", "VBP", "AVDD", 4, 4, "AVDD")
+single(row, "p", "VBQ", "VBPC", "qp", 2, 4, "AVDD")
 
 # place the limiters about their diode
 place(new_row("limiters"), "p", {"a": ("s4a", "l4g", "AVDD", "AVDD"), "b": ("s4b", "l4g", "AVDD", "AVDD"),
@@ -238,9 +251,9 @@ for bit in "43210":
 
 # place the shifter mirrors and outputs in halves, then the bias sinks
 row = new_row("nmos_bias")
-place(row, "n", {"a": ("gal", "gal", "AVSS", "AVSS"), "b": ("gam", "gal", "AVSS", "AVSS"), "c": ("GA", "gam", "AVSS", "AVSS"),
-                 "d": ("gbl", "gbl", "AVSS", "AVSS"), "e": ("gbm", "gbl", "AVSS", "AVSS"), "f": ("GB", "gbm", "AVSS", "AVSS")},
-      "abbaccdeedff", 4, 2)
+place(row, "n", {"a": ("gal", "gal", "gan1", "AVSS"), "b": ("gam", "gal", "gan2", "AVSS"), "c": ("GA", "gam", "AVSS", "AVSS"),
+                 "d": ("gbl", "gbl", "gbn1", "AVSS"), "e": ("gbm", "gbl", "gbn2", "AVSS"), "f": ("GB", "gbm", "AVSS", "AVSS")},
+      "abbaccdeedff", 16, 4)
 place(row, "n", {"q": ("VQ", "VBN", "AVSS", "AVSS"), "l": ("l4n", "VBN", "AVSS", "AVSS"),
                  "t": ("tbn", "VBN", "AVSS", "AVSS"), "c": ("tcn", "VBN", "AVSS", "AVSS")}, "qlqtc", 4, 1)
 place(row, "n", {"l": ("l4g", "VBNC", "l4n", "AVSS"), "t": ("VBT", "VBNC", "tbn", "AVSS"),
@@ -248,7 +261,8 @@ place(row, "n", {"l": ("l4g", "VBNC", "l4n", "AVSS"), "t": ("VBT", "VBNC", "tbn"
 
 # place the IQ sinks interdigitated, then the inverters
 row = new_row("nmos_sinks")
-place(row, "n", {"a": ("sa", "VBN", "AVSS", "AVSS"), "b": ("sb", "VBN", "AVSS", "AVSS")}, "abbaababba", 4, 1)
+place(row, "n", {"a": ("sa", "VBQ", "AVSS", "AVSS"), "b": ("sb", "VBQ", "AVSS", "AVSS"),
+                 "q": ("VBQ", "VBQ", "AVSS", "AVSS")}, "abbaaqbabba", 16, 4)
 place(row, "n", {"a": ("YA", "VBNC", "sa", "AVSS"), "b": ("YB", "VBNC", "sb", "AVSS")}, "abbaababba", 2, 1)
 for bit in "43210":
     single(row, "n", f"g{bit}b", f"GTRIM{bit}", "AVSS", 0.15, 0.42, "AVSS")
