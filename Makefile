@@ -30,7 +30,8 @@ demo: setup cosim
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff: setup cosim
+signoff: setup cosim gds
+	$(SIGNOFF) run signoff/expcore.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
