@@ -10,6 +10,8 @@ The offset comes mostly from the NMOS mirror and output devices of both shifters
 
 ## Fix
 
-This is open. The shifters need a mirror and output stage with a much lower gm/I and more area (a long L or source degeneration), so that each shifter reaches 0.3 mV. The core's layout script then draws the new sizes with the rest of the shifters.
+Each shifter now has input and feedback pairs of two W=16 L=20 halves in series (640 um2 a device, W/L 0.4), an NMOS mirror of W=8 L=16 with 30 kOhm of res_high_po under each side, and an output device of the mirror's size. The mirror node must stay below about 0.55 V at ff_hot, or the input device on VCREF leaves saturation, so the mirror cannot go further into strong inversion. The Miller capacitor grew to 5 pF with a 280 kOhm nulling resistor to hold the loop with the larger gate capacitance. The IQ sinks turned out to be the next largest term (see the note on the IQ sinks).
 
-Figures in this note are from the extracted layout (`signoff sim signoff/expcore.toml trim --corner CORNER --samples 16 -j 2 --out build/signoff/trim_CORNER` at tt, ss_cold and ff_hot, the same at tt with `--samples 48`, and operating points of the 16 tt decks with GA and GB printed), and from the schematic (the same bench at tt with `--schematic`, and copies of its decks with the six devices enlarged, run with ngspice outside signoff).
+With both changes the extracted core spreads from -6.6% to +7.6% at mid code over the 16 seeds of every corner, and the trim search leaves -0.73% at worst (ss_cold, seed 9). In the schematic GA - GB is 1.2 mV (1 sigma) at tt.
+
+Figures in this note are from the extracted layout (`signoff run signoff/expcore.toml`) and from the schematic (a DC deck of expcore with the kit's mismatch on 16 seeds, run with ngspice outside signoff). The first half of the note is from the extracted layout of the earlier shifters.
