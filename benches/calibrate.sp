@@ -3,9 +3,10 @@ calibrate: oroagc from reset, trim words and branch balance
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
 
-* The comparator regenerates from a few mV within the standard cell's 0.1 ns
-* strobe edge. With the default truncation tolerance ngspice resolved it at
-* random; reltol=1e-4 keeps every decision.
+* The comparator regenerates from a few mV within the 0.1 ns edge of STROBE,
+* and ngspice resolved it at random with the default truncation tolerance.
+* reltol=1e-4 keeps every decision that a 0.05 ns step limit gives, while
+* ngspice chooses its own step and cuts it at each clock and strobe edge.
 .option reltol=1e-4
 
 * supplies, and a reference current with a mirror's output resistance
@@ -34,7 +35,7 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 .control
 set num_threads=1
 save v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
-tran 0.5n 16u 0 0.5n
+tran 1n 16u 0 20n
 
 * time from reset release to DONE
 meas tran t_release when v(rst_n)=0.9 rise=1

@@ -6,6 +6,13 @@ from . import spice
 SPAN_V = 0.15
 WORD_BITS = 5
 
+# ngspice chooses its own step and cuts it at every clock and strobe edge.
+# The 20 ns limit bounds the step while the analog settles between edges, and
+# reltol=1e-4 keeps every comparator decision that a 0.05 ns limit gives.
+TRAN_STEP = "1n"
+TRAN_MAX_STEP = "20n"
+TRAN_OPTIONS = ".option reltol=1e-4"
+
 
 def code_of(figures, word):
     bits = [figures.get(f"{word}{bit}") for bit in range(WORD_BITS)]
@@ -14,7 +21,16 @@ def code_of(figures, word):
     return sum((1 << bit) for bit, level in enumerate(bits) if level > 0.5)
 
 
-def supplies():
+def supplies(control_offset=None):
+    """Supplies, input at its common mode, and the control, loaded outputs.
+
+    Without an offset the control is a fixed 0.45 V, which the AC decks move
+    with alter. With one it follows VCREF at that offset.
+    """
+    if control_offset is None:
+        control = ["vctl vctl_src 0 0.45"]
+    else:
+        control = ["ectl vctl_zero 0 vcref 0 1", f"vctl vctl_src vctl_zero {control_offset:.6f}"]
     return ["vavdd avdd 0 {vdd}",
             "vdvdd dvdd 0 {dvdd}",
             "ibias avdd ibias 5u",
@@ -24,7 +40,7 @@ def supplies():
             "vin vin_src cm dc 0 ac -0.5",
             "rip vip_src vinp 1k",
             "rin vin_src vinn 1k",
-            "vctl vctl_src 0 0.45",
+            *control,
             "rctl vctl_src vctl 10k",
             "cloadp voutp 0 2p",
             "cloadn voutn 0 2p"]
@@ -43,32 +59,38 @@ def core_sources(gtrim, otrim):
     return lines
 
 
-def calibration_deck(title, stop_us, release_us=2.0):
-    """oroagc from reset, printing the frozen words and the time to DONE."""
+def calibration_deck(title, stop_us, release_us=2.0, control_offset=None, saves=(), measures=()):
+    """oroagc from reset, printing the frozen words, the release and the time to DONE.
+
+    saves are more vectors to keep, measures more control lines after the run.
+    """
     root = spice.project_root()
+    words = [f"v(xdut.{word}{bit})" for word in ("gtrim", "otrim") for bit in range(WORD_BITS)]
     lines = [f"* {title}", *spice.header_lines(),
              f".include {root / 'circuits/oroagc_core.sp'}",
              f".include {root / 'circuits/oroagc.sp'}",
              f".include {spice.standard_cells()}",
              f'.model sar_logic d_cosim(simulation="{spice.cosim_library()}")',
-             # The comparator's decisions need a tight relative tolerance.
-             ".option reltol=1e-4",
-             *supplies(),
+             TRAN_OPTIONS,
+             *supplies(control_offset),
              "vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)",
              "rclk clk_src clk 1k",
              f"vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{dvdd}})",
              "rrst rst_src rst_n 1k",
              "xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc",
              ".control", "set num_threads=1",
-             f"tran 0.5n {stop_us}u 0 0.5n",
+             "save " + " ".join(["v(rst_n)", "v(done)", "v(dvdd)", *words, *saves]),
+             f"tran {TRAN_STEP} {stop_us}u 0 {TRAN_MAX_STEP}",
              "meas tran t_release when v(rst_n)=0.9 rise=1",
              "meas tran t_done when v(done)=0.9 rise=1",
+             "let release_us = t_release * 1e6",
              "let cal_time_us = (t_done - t_release) * 1e6",
+             "echo release_us = $&release_us",
              "echo cal_time_us = $&cal_time_us"]
     for word in ("gtrim", "otrim"):
         for bit in range(WORD_BITS):
             lines += [f"meas tran {word}{bit}_v find v(xdut.{word}{bit}) at={stop_us - 0.05}u",
                       f"let {word}{bit}_b = {word}{bit}_v / v(dvdd)[0]",
                       f"echo {word}{bit} = $&{word}{bit}_b"]
-    lines += [".endc", ".end", ""]
+    lines += [*measures, ".endc", ".end", ""]
     return "\n".join(lines)
