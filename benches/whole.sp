@@ -1,11 +1,12 @@
-whole: oroagc calibrates, then a 10 kHz tone at each end of the control span
+whole: oroagc calibrates, then a 20 kHz tone at each end of the control span
 .include circuits/oroagc_core.sp
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
 
-* The comparator regenerates from a few mV within the standard cell's 0.1 ns
-* strobe edge. With the default truncation tolerance ngspice resolved it at
-* random; reltol=1e-4 keeps every decision.
+* The comparator regenerates from a few mV within the 0.1 ns edge of STROBE,
+* and ngspice resolved it at random with the default truncation tolerance.
+* reltol=1e-4 keeps every decision that a 0.05 ns step limit gives, while
+* ngspice chooses its own step and cuts it at each clock and strobe edge.
 .option reltol=1e-4
 
 * supplies, and a reference current with a mirror's output resistance
@@ -16,16 +17,20 @@ ribias avdd ibias 20meg
 
 * 1 mV peak differential tone on the 0.9 V common mode
 vcm cm 0 0.9
-vip vip_src cm sin(0 0.5m 10k)
-vin vin_src cm sin(0 -0.5m 10k)
+vip vip_src cm sin(0 0.5m 20k)
+vin vin_src cm sin(0 -0.5m 20k)
 rip vip_src vinp 1k
 rin vin_src vinn 1k
 cloadp voutp 0 2p
 cloadn voutn 0 2p
 
-* control at the bottom of the span, then at the top from 40 us
+* control at the bottom of the span, then at the top from 110 us
+* The post script fits one whole period of the tone in each window, 60 to
+* 110 us and 116 to 166 us. The bottom window opens once the converter's slow
+* climb after CAL has settled to 1% at tt, and the recovery row judges that
+* climb on its own.
 ectl vctl_zero 0 vcref 0 1
-vstep vctl_src vctl_zero pwl(0 -0.15 40u -0.15 40.1u 0.15)
+vstep vctl_src vctl_zero pwl(0 -0.15 110u -0.15 110.1u 0.15)
 rctl vctl_src vctl 10k
 
 * 1 MHz clock, reset released at 2 us
@@ -39,12 +44,15 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 .control
 set num_threads=1
 save v(done) v(voutp) v(voutn) i(vavdd)
-tran 0.5n 75u 0 0.5n
-meas tran t_done when v(done)=0.9 rise=1
-meas tran idd_top avg i(vavdd) from=48u to=73u
+tran 1n 167u 0 20n
+
+* AVDD current over the top window's whole period
+meas tran idd_top avg i(vavdd) from=116u to=166u
 let idd_ua = -idd_top * 1e6
 echo idd_ua = $&idd_ua
+
+* differential output and DONE for the tone fit
 let vout = v(voutp) - v(voutn)
-wrdata whole.dat vout
+wrdata whole.dat vout v(done)
 .endc
 .end

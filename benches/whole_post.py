@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain step of the whole bench from its two tone windows."""
+"""Gains of the whole bench from its two tone windows."""
 
 import math
 import os
@@ -10,20 +10,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc.tone import ToneError, amplitude, read_columns  # noqa: E402
 
-FREQUENCY = 10e3
+# Tone and windows of benches/whole.sp
+FREQUENCY = 20e3
 INPUT_PEAK = 1e-3
-BOTTOM = (14e-6, 39e-6)
-TOP = (48e-6, 73e-6)
+BOTTOM_START = 60e-6
+TOP_START = 116e-6
+PERIODS = 1
+# half of the lowest logic supply
+DONE_HIGH = 0.85
+
+
+def gains(path):
+    """Gain in dB at the bottom and the top of the span."""
+    data = read_columns(path, 4)
+    time, output, done = data[:, 0], data[:, 1], data[:, 3]
+    result = []
+    for name, start in (("bottom", BOTTOM_START), ("top", TOP_START)):
+        # Both windows must lie after DONE
+        stop = start + PERIODS / FREQUENCY
+        window = (time >= start) & (time <= stop)
+        if not window.any() or done[window].min() < DONE_HIGH:
+            raise ToneError(f"DONE is not high throughout the {name} window")
+        peak = amplitude(time, output, FREQUENCY, start, PERIODS)
+        if peak <= 0:
+            raise ToneError(f"the {name} window holds no tone")
+        result.append(20 * math.log10(peak / INPUT_PEAK))
+    return tuple(result)
 
 
 def main():
-    data = read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "whole.dat", 2)
-    time, output = data[:, 0], data[:, 1]
-    bottom = amplitude(time, output, FREQUENCY, *BOTTOM)
-    top = amplitude(time, output, FREQUENCY, *TOP)
-    print(f"gain_bottom_db = {20 * math.log10(bottom / INPUT_PEAK):.3f}")
-    print(f"gain_top_db = {20 * math.log10(top / INPUT_PEAK):.3f}")
-    print(f"gain_span_db = {20 * math.log10(top / bottom):.3f}")
+    bottom, top = gains(Path(os.environ.get("SIGNOFF_DIR", ".")) / "whole.dat")
+    print(f"gain_bottom_db = {bottom:.3f}")
+    print(f"gain_top_db = {top:.3f}")
+    print(f"gain_span_db = {top - bottom:.3f}")
 
 
 if __name__ == "__main__":
