@@ -22,10 +22,18 @@ build/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	test -f $@
 
 # The whole circuit at the typical corner: calibration, then the tone at both
-# ends of the control span, then the calibration figures.
-demo: setup cosim
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
+# ends of the control span, then the calibration figures. signoff prints its
+# figures only at the end of each run, so each step is announced first.
+demo:
+	@echo "demo: installing the Python requirements"
+	@$(MAKE) --no-print-directory setup
+	@echo "demo: building the SAR's co-simulation library"
+	@$(MAKE) --no-print-directory cosim
+	@echo "demo: whole circuit at tt, calibration and then a 20 kHz tone at the bottom and the top of the span"
+	@$(SIGNOFF) sim $(CONFIG) whole --corner tt
+	@echo "demo: calibration at tt, nominal die, trim words and branch balance"
+	@$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
+	@echo "demo: done, run folders under build/signoff"
 
 pytest: setup
 	$(PYTHON) -m pytest
