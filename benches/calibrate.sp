@@ -25,10 +25,11 @@ rctl vctl_src vctl 10k
 cloadp voutp 0 2p
 cloadn voutn 0 2p
 
-* 1 MHz clock, reset released at 2 us
+* 1 MHz clock, reset released at 10 us, once the level shifters have settled
+* from the control's value at the operating point
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
+vrst rst_src 0 pwl(0 0 10u 0 10.005u {dvdd})
 rrst rst_src rst_n 1k
 
 xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
@@ -36,7 +37,7 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 .control
 set num_threads=1
 save v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
-tran 1n 16u 0 20n
+tran 1n 24u 0 20n
 
 * time from reset release to DONE
 meas tran t_release when v(rst_n)=0.9 rise=1

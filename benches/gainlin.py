@@ -49,7 +49,7 @@ def ac_deck(gtrim, otrim):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/gainlin"))
-    figures, _ = spice.run(calibration_deck("gainlin calibration", stop_us=11.0), "calibration", folder)
+    figures, _ = spice.run(calibration_deck("gainlin calibration", stop_us=19.0), "calibration", folder)
     gtrim, otrim = code_of(figures, "gtrim"), code_of(figures, "otrim")
     print(f"calibration words: GTRIM {gtrim:05b}, OTRIM {otrim:05b}")
 

@@ -34,10 +34,11 @@ ectl vctl_zero 0 vcref 0 1
 vstep vctl_src vctl_zero pwl(0 -0.15 110u -0.15 110.1u 0.15)
 rctl vctl_src vctl 10k
 
-* 1 MHz clock, reset released at 2 us
+* 1 MHz clock, reset released at 10 us, once the level shifters have settled
+* from the control's value at the operating point
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
+vrst rst_src 0 pwl(0 0 10u 0 10.005u {dvdd})
 rrst rst_src rst_n 1k
 
 xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc

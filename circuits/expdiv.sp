@@ -26,13 +26,13 @@ xpbo   VGEN PB AVDD AVDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128
 xr     VG5 RET AVSS sky130_fd_pr__res_high_po w=0.5 l=130 $ 84 kOhm, keeps VG5 0.25 V below AVDD at the bottom of the span at ss_cold and Vov5 out of mobility loss
 xm5    VGEN VG5 AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ VGEN of 2.1 mV at the bottom of the span at tt, VDS5 below Vov5 at the top
 
-* return divider at 0.40 VGEN
-* A ratio a little below one half takes up the triode's departure from the
-* square law at the top of the span, where VDS5 nears Vov5.
-xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=648 $ 600 kOhm, loads VGEN by under 1%
-xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=432 $ 400 kOhm
+* return divider at 0.36 VGEN
+* A ratio below one half also takes up the compression of the quad and the
+* gain core at the top of the span.
+xdv1   VGEN VHALF AVSS sky130_fd_pr__res_high_po w=0.35 l=691 $ 640 kOhm, loads VGEN by under 1%
+xdv2   VHALF AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=389 $ 360 kOhm
 
-* return node at VT5 + delta + 0.40 VGEN
+* return node at VT5 + delta + 0.36 VGEN
 xrsrc  RIN VBT AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one trim unit, about 18 nA into the stack
 xrb    RIN RIN RMID AVSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the follower's VGS
 xra    RMID RMID VHALF AVSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ replica of M5's threshold; W sets delta for the best line over the three corners

@@ -13,6 +13,11 @@ TRAN_STEP = "1n"
 TRAN_MAX_STEP = "20n"
 TRAN_OPTIONS = ".option reltol=1e-4"
 
+# The SAR's outputs reach the core 1 ns after the operating point, so CAL rises
+# then and the level shifters settle from wherever the control left them. Reset
+# is released after 10 us, inside the 20 us that a user holds it after power-up.
+RELEASE_US = 10.0
+
 
 def code_of(figures, word):
     bits = [figures.get(f"{word}{bit}") for bit in range(WORD_BITS)]
@@ -59,7 +64,7 @@ def core_sources(gtrim, otrim):
     return lines
 
 
-def calibration_deck(title, stop_us, release_us=2.0, control_offset=None, saves=(), measures=()):
+def calibration_deck(title, stop_us, release_us=RELEASE_US, control_offset=None, saves=(), measures=()):
     """oroagc from reset, printing the frozen words, the release and the time to DONE.
 
     saves are more vectors to keep, measures more control lines after the run.
