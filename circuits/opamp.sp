@@ -105,8 +105,8 @@ xo out_cas load_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd
 xoc OUT load_bpc out_cas AVDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four unit cascodes
 
 * compensate, open during calibration
-xcc1 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ half of Cc
-xcc2 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ half of Cc
+xcc1 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ half of Cc, 4.6 pF in all for the 35 kOhm converter
+xcc2 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ half of Cc
 xrz1 comp rz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling resistor, five segments for 1.5/gm of xm6
 xrz2 rz1 rz2 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
 xrz3 rz2 rz3 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment

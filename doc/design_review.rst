@@ -114,3 +114,103 @@ Second review
      - The SAR keeps CAL high for one cycle with the final words, and calibrate reads the imbalance at the
        end of that cycle. Calibration takes 7.5 us at tt.
      - imbalance_trimmed and cal_time.
+
+Review of the first cut
+-----------------------
+
+The first cut was measured in one sign-off run and a DC run of oroagc_core at each corner. These are the
+faults found there, and what the design does about them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ff_hot, zero control: M3a had 0.11 V of VSD because its gate sat at an AVSS-referred VCREF while
+       its window rides on AVDD. The range fell to 16.7 dB.
+     - fatal
+     - Two level shifters in expcore move both quad gates to AVDD - VSG3' - K, with K the current of a
+       replica of M3 on a res_high_po string. Both see the same VCREF and VQ, and the hold switch sits
+       ahead of them.
+     - gain_range at ff_hot (31.0 dB), the rows m3_headroom, m4_headroom and sink_headroom at every corner,
+       and the crossing at fast and hot, 1.7 V (doc/crossings.md).
+   * - F2
+     - ss_cold, bottom of the span: VGEN was 0.74 mV, so one 62 uV op-amp step moved the gain by 0.7 dB.
+     - serious
+     - VGEN is about twice as large (M5 narrower, R shorter), up to where M5 reaches the edge of triode at
+       the top of the span. It is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one step is
+       0.28, 0.41 and 0.16 dB. The target of 0.25 dB is not met at tt and ss_cold, and that is listed as
+       open. The calibration leaves the residual within half a step in operation.
+     - gainlin prints vgen_bottom_mv at every corner. db_linearity at every corner, and gainlin over 16
+       seeds at tt (doc/seeds.md).
+   * - F3
+     - ss_cold, whole bench: the output was zero from DONE to the control step, and the bottom window
+       held a quarter of a period.
+     - fatal
+     - The whole bench fits whole periods of a 20 kHz tone after the converter has settled, and prints
+       both end gains. The cause at ss_cold is the converter climbing from AVSS after CAL (G2).
+     - Rows whole_gain_bottom and whole_gain_top at every corner.
+   * - F4
+     - tt, 16 seeds: the op-amp's offset (0.56 mV, 1 sigma) exceeded its +-1 mV trim on 2 seeds.
+     - serious
+     - See the op-amp's notes in doc/notes.
+     - opamp_trimmed_offset over 16 seeds at every corner.
+   * - F5
+     - tt: DONE rose about 5 us before the converter had settled.
+     - serious
+     - DONE means that both words are frozen. The settling after DONE is a row of its own.
+     - Row recovery_time at every corner.
+   * - F6
+     - The sign-off run took 35.7 minutes and 225 CPU minutes, mostly in fixed 0.5 ns steps.
+     - serious
+     - The transients let ngspice choose its step between the clock and strobe edges, with a 20 ns
+       limit, and keep every decision of a 0.05 ns reference. gainlin over 16 seeds and the crossings
+       are make targets outside CI.
+     - The run time that the README records.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ss_cold: the offset search nulls at the detector's trip point, 0.35 V from the converter's gate.
+     - serious
+     - See the op-amp's notes in doc/notes.
+     - opamp_trimmed_offset, measured in operation over 16 seeds at every corner.
+   * - G2
+     - ss_cold: with the converter's gate held at AVSS during CAL, the op-amp climbs it at 9 mV/us.
+     - serious
+     - See the converter's notes in doc/notes.
+     - recovery_time and the whole bench's end gains at every corner.
+   * - G3
+     - No fixed gate common mode fits the followers' window at every corner.
+     - serious
+     - The gates sit at AVDD - VSG3' - K, K about 0.53 V at tt, rising with R at ss and falling at ff.
+       The window's centre moves the same way (0.32, 0.60 and 0.90 V at ss_cold, tt and ff_hot).
+     - The headroom rows at every corner, and the crossings at 1.7 V fast and hot and 1.9 V slow and cold.
+   * - G4
+     - The shifters' mismatch bypasses the trim if the hold switch sits after them.
+     - serious
+     - The hold switch sits ahead of both shifters. Their offset came out at 10 mV (1 sigma) in the first
+       drawing, from the NMOS mirrors, and is now 1.2 mV with 640 um2 input devices and degenerated
+       mirrors. The IQ sinks were the next term and are now 64 um2 units.
+     - core_imbalance_trimmed on the extracted core over 16 seeds at every corner (-0.73% at worst,
+       signoff run signoff/expcore.toml), and imbalance_trimmed on the whole circuit.
+   * - G5
+     - 48 calibration transients and 16-seed gainlin passed the run-time aim.
+     - serious
+     - As F6, and every planted fault aims at a bench under two minutes.
+     - The run time that the README records.
