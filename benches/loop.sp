@@ -37,8 +37,8 @@ vo0 otrim0 0 0
 * core blocks
 xbias avdd 0 ibias vbn vbnc vbp vbpc bias
 xgen  avdd 0 vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vgen isna isnb vbn vbnc vbp vbpc expgen
-xamp  avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vbn vbnc vbp vbpc opamp
-xvi   avdd 0 gate vsrc tail cal vbn vbnc vtoi
+xamp  avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vpre vbn vbnc vbp vbpc opamp
+xvi   avdd 0 gate vsrc tail cal vpre vbn vbnc vbp vtoi
 xgc   0 vinp vinn voutp voutn tail gaincore
 xcmp  avdd 0 isna isnb cal strobe gcmp comparator
 cw_vgen  vgen  0 20f

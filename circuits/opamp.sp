@@ -1,6 +1,6 @@
 * Converter op-amp
 
-.subckt opamp AVDD AVSS INP INN OUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VBN VBNC VBP VBPC
+.subckt opamp AVDD AVSS INP INN OUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VPRE VBN VBNC VBP VBPC
 
 * invert CAL
 xcali_p calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter, twice the NMOS width
@@ -114,6 +114,14 @@ xrz4 rz3 rz4 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
 xrz5 rz4 comp_sw AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
 xcsw_n comp_sw calb OUT AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, adds to the nulling resistor
 xcsw_p comp_sw CAL OUT AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
+
+* hold the Miller capacitor's output plate at the converter's precharge in reset
+* When CAL falls the capacitor takes OUT with it, so OUT starts at the gate
+* voltage of the converter at zero control instead of where the plate floated.
+* The plate floats while STROBE is high, so the capacitor never loads stage1
+* during a decision.
+xpre_n comp_sw reset VPRE AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, on in reset
+xpre_p comp_sw resetb VPRE AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
 
 * reset both stages to their trip point
 xrsw stage1 reset OUT AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, both ends sit near 0.75 V

@@ -5,8 +5,8 @@
 
 xbias AVDD AVSS IBIAS VBN VBNC VBP VBPC bias
 xgen  AVDD AVSS VCTL VCREF CAL GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 VGEN ISNA ISNB VBN VBNC VBP VBPC expgen
-xamp  AVDD AVSS VGEN VSRC OPOUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VBN VBNC VBP VBPC opamp
-xvi   AVDD AVSS OPOUT VSRC TAIL CAL VBN VBNC vtoi
+xamp  AVDD AVSS VGEN VSRC OPOUT CAL STROBE OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OCMP VPRE VBN VBNC VBP VBPC opamp
+xvi   AVDD AVSS OPOUT VSRC TAIL CAL VPRE VBN VBNC VBP vtoi
 xgc   AVSS VINP VINN VOUTP VOUTN TAIL gaincore
 xcmp  AVDD AVSS ISNA ISNB CAL STROBE GCMP comparator
 

@@ -1,13 +1,23 @@
 * Voltage-to-current converter
 
-.subckt vtoi AVDD AVSS GATE VSRC TAIL CAL VBN VBNC
+.subckt vtoi AVDD AVSS GATE VSRC TAIL CAL VPRE VBN VBNC VBP
 
 * gate switch, open during CAL so the comparing op-amp cannot drive the tail
 xgn    GATE calb g AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, NMOS half
 xgp    GATE CAL g AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS half
-xgoff  g CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the converter off during CAL
+xpn    VPRE CAL g AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the gate during CAL
+xpp    VPRE calb g AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS half
 xci1   calb CAL AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+
+* precharge, a replica of the converter at the bottom of the span
+* The loop crosses unity near 25 kHz at the bottom of the span and near 400 kHz
+* at the top, so VPRE is the gate voltage of the slow end. From there the top is
+* reached by slewing.
+xpb    pb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 60 nA, the current at the bottom of the span
+xpbd   pb pb pbs AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xmc
+xpbr   pbs AVSS AVSS sky130_fd_pr__res_high_po w=1 l=104 $ replica of xrs
+xpbsw  pb AVDD VPRE AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on, isolates the replica from the switches' charge
 
 * converter device and degeneration
 xmc    pd g VSRC AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower inside the op-amp loop, 86 nA to 5 uA
