@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Results table of a sign-off run, as Markdown for the README and the datasheet."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+VIEWS = {"schematic": "schematic", "layout": "extracted core", "model": "model"}
+
+
+def specs(config):
+    """Every row of a configuration and the files that it includes."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = {}
+    if "include" in data:
+        rows.update(specs(data["include"]))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return rows
+
+
+def limit(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{low} to {high}{unit}"
+    elif low is not None:
+        text = f"at least {low}{unit}"
+    elif high is not None:
+        text = f"at most {high}{unit}"
+    else:
+        text = "printed"
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("config")
+    parser.add_argument("values")
+    args = parser.parse_args()
+    rows = specs(args.config)
+    found = defaultdict(list)
+    views = defaultdict(set)
+    with open(args.values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            found[record["row"], corner].append(float(record["value"]))
+            views[record["row"]].add(VIEWS.get(record["netlist"], record["netlist"]))
+
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | View |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, spec in rows.items():
+        cells = []
+        for corner in CORNERS:
+            values = found.get((name, corner))
+            if not values:
+                cells.append("")
+            elif len(values) == 1:
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} seeds)")
+        if not any(cells):
+            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+        print(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {', '.join(sorted(views[name])) or ''} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
