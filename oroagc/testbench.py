@@ -22,7 +22,7 @@ def code_of(figures, word):
 
 
 def supplies(control_offset=None):
-    """Supplies, input at its common mode, and the control, loaded outputs.
+    """Supplies, the input at its common mode, the control and the output loads.
 
     Without an offset the control is a fixed 0.45 V, which the AC decks move
     with alter. With one it follows VCREF at that offset.
