@@ -2,7 +2,7 @@
 
 ## Cause
 
-On the nominal die at tt, OTRIM ends at 10000 when VCTL sits at the bottom of the span (or at 0.45 V, as in the calibrate bench) during calibration, but at 00000 when VCTL sits at the top. GTRIM is 01111 in every case. The first decision, at mid code, is marginal on a die with no offset, so a few microvolts of coupling from the control decide it. The later decisions do not recover from it. With VCTL at the bottom the trial at 11000 came out low, and with VCTL at the top the trial at 01000 came out low as well. On a die that needs a code near 10000, as the calibrate bench finds for this one, the two cannot both be right. After the first decision the op-amp's output ended every evaluation between 1.08 and 1.62 V in both runs and fell from cycle to cycle, instead of starting each decision from its trip point.
+On the nominal die at tt, OTRIM ends at 10000 when VCTL sits at the bottom of the span (or at 0.45 V, as in the calibrate bench) during calibration, but at 00000 when VCTL sits at the top. GTRIM is 01111 in every case, and the same transient with a 0.05 ns step limit gives the same words, so the simulator's step is not the cause. The first decision, at mid code, is marginal on a die with no offset, so a few microvolts of coupling from the control decide it. The later decisions do not recover from it. With VCTL at the bottom the trial at 11000 came out low, and with VCTL at the top the trial at 01000 came out low as well. On a die that needs a code near 10000, as the calibrate bench finds for this one, the two cannot both be right. After the first decision the op-amp's output ended every evaluation between 1.08 and 1.62 V in both runs and fell from cycle to cycle, instead of starting each decision from its trip point.
 
 The die calibrated with VCTL at the top is left with about 1 mV of offset. At the top of the span its output common mode, and so its tail current, settles at 0.830 V against 0.842 V for the die calibrated with VCTL at the bottom, which is 0.12 dB of gain.
 
