@@ -6,6 +6,6 @@ In the calibration transient the comparator decided wrongly at -3.6 mV during th
 
 ## Fix
 
-The decks that run the SAR (calibrate, whole and the calibration in gainlin) set reltol=1e-4 and a 0.5 ns step limit. At tt this keeps every decision that a 0.05 ns run gives, at the same run time. If you change the comparator or the STROBE buffer, compare one calibration against a 0.05 ns run before you trust the words.
+The decks that run the SAR (calibrate, whole and the calibration decks of gainlin and recovery) set reltol=1e-4. ngspice cuts its step at every clock and strobe edge and takes up to 20 ns between them, which keeps every decision that a 0.05 ns run gives at tt, ss_cold and ff_hot and on 16 seeds at tt. If you change the comparator or the STROBE buffer, compare one calibration against a 0.05 ns run before you trust the words.
 
 Figures in this note are from the schematic at tt, from the calibrate deck run with `signoff sim` at both step limits.
