@@ -28,7 +28,8 @@ First review
    * - R2
      - ff_hot, top of the span: the triode's square term gave 1.8 to 2.0 dB of line error.
      - fatal
-     - R returns to a replica VGS above VGEN/2. VGEN/2 comes from a 2 x 500 kOhm divider on VGEN, and the
+     - R returns to a replica VGS above a fraction of VGEN, now 0.36 VGEN, which also takes up the compression
+       of the quad and the gain core at the top of the span. VGEN/2 comes from a 2 x 500 kOhm divider on VGEN, and the
        replica stack's 18 nA enters the divider, not the converter.
      - db_linearity at every corner, VDS5/Vov5 printed by gainlin (0.52 at tt), and the planted fault
        return_to_avss, which must fail db_linearity (1.93 dB with the fault in a scratch run at tt).
@@ -88,7 +89,9 @@ Second review
      - During CAL the Miller capacitor is opened, and while STROBE is low both stages are shorted to their
        trip point. The op-amp then decides +-31 uV in one cycle from either rail.
      - The op-amp's own decision check was run outside the project. In the whole circuit OTRIM settles at
-       16 at tt with no mismatch, and row opamp_trimmed_offset covers the 16 seeds (missed, see R3).
+       16 at tt with no mismatch when the control sits at zero or at the bottom of the span during
+       calibration, but at 0 when it sits at the top, which is open. Row opamp_trimmed_offset covers the
+       16 seeds and is open (signoff/pending).
    * - C2
      - VCREF followed AVDD, so a control referred to AVSS turned supply ripple into gain modulation.
      - serious

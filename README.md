@@ -5,7 +5,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 ```
  IBIAS ─► bias ─ VBN, VBNC, VBP, VBPC ───────────────────────────────────────────────┐
                                                                                       ▼
- VCTL ─► expgen: clamp, hold switch, quad, kIQ + trim, fold mirrors, R, M5 ─ VGEN ─► opamp ─► vtoi ─ TAIL ─► gaincore ─► VOUTP/N
+ VCTL ─► expgen: expctl (clamp, hold switch) ─ expcore (shifters, quad, kIQ + trim) ─ expdiv (fold, R, M5) ─ VGEN ─► opamp ─► vtoi ─ TAIL ─► gaincore ─► VOUTP/N
          │ VCREF out       ▲ CAL, GTRIM[4:0]                      ▲ OTRIM[4:0]  ◄─ VSRC ─┘              ▲ VINP/N
          └─ ISNA, ISNB (CAL=1) ─► comparator ─ GCMP ─► sar (d_cosim) ◄─ OCMP ─ opamp
                                     ▲ STROBE                  ▲ CLK, RST_N
@@ -13,32 +13,82 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), taken from one `signoff run signoff/oroagc.toml`, whose table is build/signoff/oroagc/spec/table.md. Rows with 16 seeds give the worst seed. Nothing here comes from an extracted layout or from the behavioural model, neither of which exists yet. The first cut is designed at tt. The slow and fast corners are printed as they stand, and each miss is listed in signoff/pending.
+The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every leaf is simulated from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). expctl and expdiv are not drawn yet. Nothing comes from the behavioural model, which is not built yet. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row that is not run, stands in signoff/pending with its reason.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Gain range over the span, 1 kHz | at least 30 dB | 32.5 dB | 34.5 dB | 16.7 dB | gainlin |
-| Maximum gain, 1 kHz | at least 20 dB | 22.6 dB | 22.0 dB | 18.7 dB | gainlin |
-| dB-linearity error | within +-1.0 dB | 0.75 dB | 1.07 dB | 1.38 dB | gainlin |
-| Widest range within 1 dB of a line (stretch) | at least 40 dB | 32.5 dB | 33.0 dB | 15.0 dB | gainlin |
-| Gain step between the span's ends, whole circuit with the SAR | at least 30 dB | 33.5 dB | 102.7 dB (see below) | 16.9 dB | whole |
-| AVDD current at maximum gain | below 80 uA | 60.1 uA | | | whole |
-| Calibration time from reset release | at most 10 us | 7.50 us | 7.50 us | 7.50 us | calibrate |
-| Branch imbalance after trim, 16 seeds | within +-4% | -1.67% | -1.18% | -1.76% | calibrate |
-| Branch imbalance before trim, 16 seeds (printed) | none | -6.1% | -6.2% | -3.4% | calibrate |
-| Differential PSRR from AVDD at 1 kHz, 16 seeds | at least 40 dB | 85.8 dB | | | psrr |
-| Differential PSRR from AVDD at 100 kHz, 16 seeds | at least 30 dB | 75.8 dB | | | psrr |
-| -3 dB bandwidth at maximum gain | at least 100 kHz | 512 kHz | 455 kHz | 551 kHz | bandwidth |
-| Converter loop phase margin, worse span end | at least 60 deg | 75 deg | 82 deg | 74 deg | loop |
-| Tail current within 1% after AVDD reaches 95% | at most 20 us | 13.4 us | 15.4 us | 10.9 us | startup |
+| gain_range | at least 30 dB | 35.73 | 38.27 | 31.48 | schematic, expcore extracted |
+| max_gain | at least 20 dB | 21.9 | 21.44 | 21.87 | schematic, expcore extracted |
+| db_linearity | at most 1.0 dB | 0.738 | 0.989 | 0.863 | schematic, expcore extracted |
+| range_40db | at least 40 dB (stretch) | 35.73 | 38.27 | 31.48 | schematic, expcore extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
+| imbalance_trimmed | -4 to 4 % | -1.908 to 0.899 (16 seeds) | -2.059 to 0.4133 (16 seeds) | -2.449 to 2.238 (16 seeds) | schematic, expcore extracted |
+| imbalance_untrimmed | printed (stretch) | -5.851 to 3.647 (16 seeds) | -5.329 to 5.029 (16 seeds) | -5.735 to 3.106 (16 seeds) | schematic, expcore extracted |
+| psrr_1k | at least 40 dB | 83.41 to 105.3 (16 seeds) |  |  | schematic, expcore extracted |
+| psrr_100k | at least 30 dB | 61.14 to 90.25 (16 seeds) |  |  | schematic, expcore extracted |
+| bandwidth | at least 100 kHz | 505.8 | 451.7 | 592.6 | schematic, expcore extracted |
+| supply_current | at most 80 uA | 66.64 |  |  | schematic, expcore extracted |
+| function_typical | at least 30 dB | 35.91 |  |  | schematic, expcore extracted |
+| function | at least 30 dB | 35.91 | 38.49 | 31.48 | schematic, expcore extracted |
+| loop_stability | at least 60 deg | 69.4 | 82.99 | 81.97 | schematic, expcore extracted |
+| startup | at most 20 us | 11.77 | 15.26 | 8.928 | schematic, expcore extracted |
+| model_agreement | at most 0.5 dB | not run |  |  |  |
+| thd_model | at most -40 dBc (stretch) | not run |  |  |  |
+| sar_bench | at most 0 | not run |  |  |  |
+| sar_reset | at most 0 | not run |  |  |  |
+| sar_route | at most 0 | not run |  |  |  |
+| sar_setup | at least 0 ns | not run |  |  |  |
+| sar_hold | at least 0 ns | not run |  |  |  |
+| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
+| control_supply_current | at most 80 uA | 76.74 | 75.54 | 76.65 | schematic, expcore extracted |
+| mode_change | -0.3 to 0.3 % | 0.04363 | 0.01 | 0.1634 | schematic, expcore extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -289.1 to 823.2 (16 seeds) | 698.5 to 1622 (16 seeds) | -2203 to -373.7 (16 seeds) | schematic, expcore extracted |
+| follower_stability | at most 1.0 dB | 0.106 | 0 | 1.625 | schematic, expcore extracted |
+| shifter_stability | at most 1.0 dB | 0.06963 | 0 | 0.359 | schematic, expcore extracted |
+| return_stability | at most 0.8 | 0.4547 | 0.4325 | 0.4739 | schematic, expcore extracted |
+| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
+| m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
+| sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
+| recovery_time | at most 10 us | 27.52 | 37.32 | 23.19 | schematic, expcore extracted |
+| whole_gain_top | 20 to 30 dB | 22.08 | 21.67 | 21.86 | schematic, expcore extracted |
+| whole_gain_bottom | -25 to -5 dB | -13.83 | -16.82 | -9.622 | schematic, expcore extracted |
 
-At ss_cold the whole bench's gain at the bottom of the span falls to almost nothing, so its 103 dB step is no proof of function there. At ff_hot the replica's delta no longer matches M5's threshold and the range shrinks. Both are corner work that follows this first cut.
+The drawn core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, shifter inputs at an AVSS-referred zero):
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| core_imbalance_trimmed | -4 to 4 % | -0.6937 to -0.0962 (16 seeds) | -0.7328 to -0.021 (16 seeds) | -0.6901 to -0.0181 (16 seeds) | extracted core |
+| core_imbalance_untrimmed | printed (stretch) | -6.439 to 7.173 (16 seeds) | -6.568 to 7.642 (16 seeds) | -6.189 to 6.668 (16 seeds) | extracted core |
+
+The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,700 um2), and its planted layout fault fails LVS. The whole-IP planted fault (return_to_avss) moves the line error to 4.1 dB at tt, 5.1 dB at ss_cold and 4.6 dB at ff_hot, and fails db_linearity.
+
+VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 27.5 us after reset release at tt (37.3 us at ss_cold, 23.2 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/notes/expdiv-vgen-floor.md).
 
 ![Gain against control at tt](doc/gain_vs_control.png)
 
-The plot is the gainlin sweep of the same run at tt, drawn by scripts/plot_gain.py (`make plots` makes it afresh from a new gainlin run).
+The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots`); the committed one is from the first cut and is not redrawn for this revision. The layout of the drawn core is below, drawn by scripts/plot_layout.py (`make layout-plot`).
 
-The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to AVDD, and AVDD current peaks at 68 uA (ctlsweep). The branch balance moves by 0.04% when CAL falls (modeshift). Neither follower peaks by more than 0.06 dB (follower). The op-amp's offset left after trim reaches 153 uV on the worst of 16 seeds against one trim step of 62 uV (calibrate), so that row is open.
+![expcore layout](doc/expcore_layout.png)
+
+### Run time
+
+One `signoff run signoff/oroagc.toml` took 11.5 minutes of wall time and 72 CPU minutes on 8 cores, and `signoff run signoff/expcore.toml` about 2 minutes and 4 CPU minutes, faults included (`time` around each run). The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
+
+| Bench | CPU s at tt / ss_cold / ff_hot |
+|---|---|
+| calibrate, one seed | 9.3 / 8.3 / 8.0 |
+| whole | 25.9 / 22.7 / 24.0 |
+| gainlin | 24.3 / 24.7 / 22.2 |
+| recovery | 41.4 / 40.5 / 39.2 |
+| ctlsweep | 24.0 / 28.7 / 25.1 |
+| startup | 7.5 / 5.7 / 5.2 |
+| psrr, one seed | 2.4 / 2.7 / 2.2 |
+| bandwidth | 1.9 / 2.1 / 1.9 |
+| loop | 2.3 / 2.9 / 2.5 |
+| modeshift | 2.0 / 2.0 / 1.6 |
+| follower | 3.7 / 3.8 / 3.4 |
+
+These single-bench times were taken on the circuits before the level shifters grew and before the reset release moved to 10 us, so the calibrating benches now take a little longer. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
 
 ## Using the IP
 
@@ -50,7 +100,7 @@ The project's own rows, at tt: the gain never falls as VCTL sweeps from AVSS to 
 | VINP, VINN | input | Differential input, DC-coupled, common mode 0.9 V |
 | VOUTP, VOUTN | output | Differential output, 2 pF each, common mode rising with gain from AVSS |
 | VCTL | input | Gain control, referred to AVSS. Gain rises with VCTL - VCREF over +-0.15 V |
-| VCREF | output | Zero of the control, a quiet voltage near 0.44 V referred to AVSS. Load it with no DC current |
+| VCREF | output | Zero of the control, a quiet voltage referred to AVSS (0.45 V at tt, 0.49 V at ss_cold, 0.40 V at ff_hot). Load it with no DC current |
 | CLK | input | 1 MHz calibration clock |
 | RST_N | input | Active-low reset. Calibration starts when it rises |
 | DONE | output | High once both trim words are frozen |
@@ -65,7 +115,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make demo    # installs requirements.txt with pip, builds the SAR library, runs the whole circuit at tt
-make test    # the tests, then signoff run on signoff/oroagc.toml (about 15 minutes on 8 cores)
+make test    # the tests, then signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 15 minutes on 8 cores)
 ```
 
 `make demo` prints the gains at both ends of the span, the supply current, the calibration time, the trim words and the imbalance after trim.
@@ -74,11 +124,12 @@ make test    # the tests, then signoff run on signoff/oroagc.toml (about 15 minu
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One SPICE subcircuit a block, and oroagc_core.sp and oroagc.sp above them |
+| circuits/ | One SPICE subcircuit a leaf block (the generator in expctl, expcore and expdiv under expgen.sp), and oroagc_core.sp and oroagc.sp above them |
+| layout/ | The klayout.db script that draws expcore (`make gds`) |
 | rtl/ | The SAR and its d_cosim wrapper |
 | benches/ | ngspice decks and the command bench gainlin |
 | oroagc/ | Measurement code: the dB-linearity extractor and the tone fit |
-| signoff/ | The configuration, the locked limits and the pending list |
+| signoff/ | Both configurations (oroagc.toml, kind models, and expcore.toml, kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| scripts/ | The plot of the gain curve |
-| doc/ | The design review table, the design notes and the gain plot |
+| scripts/ | Plots, the seeds and crossings records and the results table |
+| doc/ | The design review table, the design notes, the recorded attempts at open rows and the plots |
