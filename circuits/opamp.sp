@@ -117,7 +117,7 @@ xcsw_p comp_sw CAL OUT AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * hold the Miller capacitor's output plate at the converter's precharge in reset
 * When CAL falls the capacitor takes OUT with it, so OUT starts at the gate
-* voltage of the converter at zero control instead of where the plate floated.
+* voltage of the converter at the bottom of the span instead of where the plate floated.
 * The plate floats while STROBE is high, so the capacitor never loads stage1
 * during a decision.
 xpre_n comp_sw reset VPRE AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, on in reset

@@ -14,7 +14,7 @@ xci2   calb CAL AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * The loop crosses unity near 25 kHz at the bottom of the span and near 400 kHz
 * at the top, so VPRE is the gate voltage of the slow end. From there the top is
 * reached by slewing.
-xpb    pb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 60 nA, the current at the bottom of the span
+xpb    pb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 50 nA, the current at the bottom of the span
 xpbd   pb pb pbs AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xmc
 xpbr   pbs AVSS AVSS sky130_fd_pr__res_high_po w=1 l=104 $ replica of xrs
 xpbsw  pb AVDD VPRE AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on, isolates the replica from the switches' charge
