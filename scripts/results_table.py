@@ -14,14 +14,15 @@ VIEWS = {"schematic": "schematic", "layout": "extracted core", "model": "model"}
 
 
 def specs(config):
-    """Every row of a configuration and the files that it includes."""
+    """Every row of a configuration and the files that it includes, and its drawn cells."""
     data = tomllib.loads((ROOT / config).read_text())
-    rows = {}
+    rows, drawn = {}, []
     if "include" in data:
-        rows.update(specs(data["include"]))
+        rows, drawn = specs(data["include"])
     for spec in data.get("spec", []):
         rows[spec["name"]] = spec
-    return rows
+    drawn += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return rows, drawn
 
 
 def limit(spec):
@@ -43,7 +44,10 @@ def main():
     parser.add_argument("config")
     parser.add_argument("values")
     args = parser.parse_args()
-    rows = specs(args.config)
+    rows, drawn = specs(args.config)
+    # A configuration of kind models reports schematic while some of its leaves are drawn
+    if drawn:
+        VIEWS["schematic"] = "schematic, " + ", ".join(drawn) + " extracted"
     found = defaultdict(list)
     views = defaultdict(set)
     with open(args.values, newline="") as handle:
@@ -66,7 +70,7 @@ def main():
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} seeds)")
         if not any(cells):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
-        print(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {', '.join(sorted(views[name])) or ''} |")
+        print(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {', '.join(sorted(views[name]))} |")
     return 0
 
 
