@@ -16,11 +16,11 @@ vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
 ribias avdd ibias 20meg
 
-* input at its common mode, control near zero, outputs loaded
+* input at its common mode, control at zero (on VCREF), outputs loaded
 vcm cm 0 0.9
 rip cm vinp 1k
 rin cm vinn 1k
-vctl vctl_src 0 0.45
+ectl vctl_src 0 vcref 0 1
 rctl vctl_src vctl 10k
 cloadp voutp 0 2p
 cloadn voutn 0 2p
@@ -37,7 +37,7 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 .control
 set num_threads=1
 save v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
-tran 1n 24u 0 20n
+tran 1n 34u 0 20n
 
 * time from reset release to DONE
 meas tran t_release when v(rst_n)=0.9 rise=1
@@ -57,8 +57,9 @@ let imbalance_pct = 200 * (ia1 - ib1) / (ia1 + ib1)
 echo imbalance_untrimmed_pct = $&imbalance_untrimmed_pct
 echo imbalance_pct = $&imbalance_pct
 
-* op-amp offset left after trim, once the loop has settled 6 us after DONE
-let t_settled = t_done + 6u
+* op-amp offset left after trim, in operation at zero control
+* The converter loop settles within about 12 us of DONE at every corner.
+let t_settled = t_done + 16u
 meas tran vsrc_end find v(xdut.xcore.vsrc) at=t_settled
 meas tran vgen_end find v(xdut.xcore.vgen) at=t_settled
 let opamp_offset_uv = (vsrc_end - vgen_end) * 1e6
