@@ -86,12 +86,12 @@ xm3a   YA GA XA XA sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.
 xm4a   XA YA s4a s4a sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt, regular VT keeps M3a saturated at the bottom of the span
 xsa    sa VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsac   YA VBNC sa AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
-xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, follower loop compensation
+xcya   YA AVDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF, dominant pole of the follower loop for 60 degrees at every corner
 xm3b   YB GB XB XB sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ matched to M2
 xm4b   XB YB s4b s4b sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ shunt
 xsb    sb VBQ AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 $ IQ, five units of 64 um2, since each sink's error moves VSG3
 xsbc   YB VBNC sb AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ cascode
-xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+xcyb   YB AVDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pF
 
 * cross-coupled pair, wells on own sources
 xm1    DA GA XB XB sky130_fd_pr__pfet_01v8_lvt w=26 l=8.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ W/L 3.1, the widest that keeps the line error at ss_cold under 0.9 dB; 221 um2

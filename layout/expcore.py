@@ -198,8 +198,8 @@ row.x += 1.0
 resistors(row, [("gan1", "AVSS", 90), ("gan2", "AVSS", 90), ("gbn1", "AVSS", 90), ("gbn2", "AVSS", 90)], 1.0)
 mim(row, "gam", "gaz", 50)
 mim(row, "gbm", "gbz", 50)
-mim(row, "YA", "AVDD", 22)
-mim(row, "YB", "AVDD", 22)
+mim(row, "YA", "AVDD", 44)
+mim(row, "YB", "AVDD", 44)
 
 # place the shifter pairs in the well of their common source, each half of a series pair
 # on its own diffusion so that a tap sits within 15 um of every point
