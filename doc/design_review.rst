@@ -108,9 +108,12 @@ Second review
    * - C4
      - The flipped-voltage followers can ring with no stability check.
      - serious
-     - 1 pF of MIM on each follower's M4 gate.
-     - Row follower_stability: the gate-to-source response of either follower peaks by 0.06 dB at
-       most at tt, at zero control and both span ends. Without the capacitors it peaked by 6 dB.
+     - 4 pF of MIM from each follower's Y node (M4's gate) to AVDD. The first 1 pF left the loops with
+       35 degrees of margin at tt, which the gate-to-source response hid, because the source follows
+       the gate through M3 even with the loop open.
+     - Row follower_stability: the loop opened at M4's gate in the extracted core has at least 69, 71
+       and 67 degrees of margin at tt, ss_cold and ff_hot, at zero control and both span ends
+       (``signoff sim`` fvfloop). Row shifter_margin holds the level shifters' loops to 60 degrees.
    * - C5
      - The imbalance was read on the trial word, not the final one.
      - serious
@@ -148,7 +151,8 @@ faults found there, and what the design does about them now.
      - VGEN is about twice as large (M5 narrower, R shorter), up to where M5 reaches the edge of triode at
        the top of the span. It is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one step is
        0.28, 0.41 and 0.16 dB. The target of 0.25 dB is not met at tt and ss_cold, and that is listed as
-       open. The calibration leaves the residual within half a step in operation.
+       open with four recorded attempts (doc/attempts/vgen-floor.md). A narrower M5 with a larger Rs
+       reached 0.22 dB at tt but moved the line error past 1.0 dB at ss_cold and ff_hot.
      - gainlin prints vgen_bottom_mv at every corner. db_linearity at every corner, and gainlin over 16
        seeds at tt (doc/seeds.md).
    * - F3
