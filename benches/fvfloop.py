@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain of the quad's flipped-voltage followers and the gate level shifters."""
+"""Loop gain of the generator's local loops: the quad's followers, the level shifters and the return follower."""
 
 import os
 import re
@@ -15,10 +15,15 @@ CONTROLS = (-SPAN_V, 0.0, SPAN_V)
 FET = re.compile(r"fet", re.IGNORECASE)
 
 # Each loop is opened at the gates that close it: the follower's shunt M4,
-# whose drain is X and gate Y, and the shifter's feedback pair, whose drains
-# are its middle node and mirror diode and whose gate is the output G.
-LOOPS = {"follower_a": ("ya", ("xa",)), "follower_b": ("yb", ("xb",)),
-         "shifter_a": ("ga", ("gaf2m", "gal")), "shifter_b": ("gb", ("gbf2m", "gbl"))}
+# whose drain is X and gate Y, the shifter's feedback pair, whose drains are
+# its middle node and mirror diode and whose gate is the output G, and the
+# return follower's shunt, whose drain is RET and gate RD.
+LOOPS = {"follower_a": ("expcore", "xcore", "ya", ("xa",)),
+         "follower_b": ("expcore", "xcore", "yb", ("xb",)),
+         "shifter_a": ("expcore", "xcore", "ga", ("gaf2m", "gal")),
+         "shifter_b": ("expcore", "xcore", "gb", ("gbf2m", "gbl")),
+         "return": ("expdiv", "xdiv", "rd", ("ret",))}
+KINDS = ("follower", "shifter", "return")
 
 
 class LoopError(RuntimeError):
@@ -28,18 +33,18 @@ class LoopError(RuntimeError):
 def broken_netlist(text, loop):
     """The cells with LOOP opened at the gates that close it.
 
-    Every transistor of expcore with one of the loop's drains and its gate on
+    Every transistor of the leaf with one of the loop's drains and its gate on
     the loop's node (the extracted layout splits devices into fingers) moves
     its gate to a node that a 1 TH inductor ties back at DC and a 1 F
     capacitor ties to the test source, so the loop is closed for the operating
     point and open for AC. The parasitic capacitance of the node stays on it.
     """
-    gate, drains = LOOPS[loop]
+    cell, _, gate, drains = LOOPS[loop]
     lines, inside, broken = [], False, 0
     for line in text.splitlines():
         fields = line.split()
         head = fields[0].lower() if fields else ""
-        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == "expcore":
+        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
             inside = True
         elif inside and head == ".ends":
             lines += [f"lbreak {gate} {gate}_break 1t",
@@ -53,7 +58,7 @@ def broken_netlist(text, loop):
                 broken += 1
         lines.append(line)
     if broken == 0:
-        raise LoopError(f"no transistor of expcore has its gate on {gate.upper()} and a drain on {', '.join(drains)}")
+        raise LoopError(f"no transistor of {cell} has its gate on {gate.upper()} and a drain on {', '.join(drains)}")
     return "\n".join(lines) + "\n", broken
 
 
@@ -62,7 +67,7 @@ def deck(loop, netlist):
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not Path(header).is_file():
         raise spice.SimulationError("SIGNOFF_HEADER is not set to a file; run this bench through signoff")
-    gate = LOOPS[loop][0]
+    _, instance, gate, _ = LOOPS[loop]
     lines = [f"* {loop.replace('_', ' ')} loop gain", f".include {header}", f".include {netlist}",
              f".include {root / 'circuits/expgen.sp'}",
              f".include {root / 'circuits/oroagc_core.sp'}",
@@ -73,7 +78,7 @@ def deck(loop, netlist):
         lines += [f"let vset = $zero + ({offset:.4f})",
                   "alter vctl dc = $&vset",
                   "ac dec 40 1 1g",
-                  f"let loop = -v(xdut.xgen.xcore.{gate}) / v(xdut.xgen.xcore.{gate}_break)",
+                  f"let loop = -v(xdut.xgen.{instance}.{gate}) / v(xdut.xgen.{instance}.{gate}_break)",
                   "let gain_db = db(mag(loop))",
                   "let phase = 180 / pi * cph(loop)",
                   "let dc_gain_db = gain_db[0]",
@@ -98,7 +103,7 @@ def main():
         raise spice.SimulationError("SIGNOFF_NETLIST is not set to a file; run this bench through signoff")
     text = Path(source).read_text()
 
-    margins = {"follower": [], "shifter": []}
+    margins = {kind: [] for kind in KINDS}
     for loop in LOOPS:
         name = loop.replace("_", " ")
         netlist, fingers = broken_netlist(text, loop)
@@ -123,6 +128,7 @@ def main():
 
     print(f"pm_deg = {min(margins['follower']):.2f}")
     print(f"shifter_pm_deg = {min(margins['shifter']):.2f}")
+    print(f"return_pm_deg = {min(margins['return']):.2f}")
 
 
 if __name__ == "__main__":

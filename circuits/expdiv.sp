@@ -40,6 +40,6 @@ xff    RD RIN RET AVSS sky130_fd_pr__nfet_01v8_lvt w=11.8 l=4 ad=3.4 as=3.4 pd=2
 xffs   RET RD AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt sinks R's current
 xffb   ffb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 xffbc  RD VBPC ffb AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xcff   RD AVSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, holds the loop with 8 uA in R at the bottom of the span
+xcff   RD AVSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, 60 degrees of loop margin with 8 uA in R at the bottom of the span
 
 .ends expdiv
