@@ -113,7 +113,9 @@ Second review
        the gate through M3 even with the loop open.
      - Row follower_stability: the loop opened at M4's gate in the extracted core has at least 69, 71
        and 67 degrees of margin at tt, ss_cold and ff_hot, at zero control and both span ends
-       (``signoff sim`` fvfloop). Row shifter_margin holds the level shifters' loops to 60 degrees.
+       (``signoff sim`` fvfloop). Rows shifter_margin and return_margin hold the level shifters' loops
+       and the return follower's loop to 60 degrees in the same bench. The return follower had 56
+       degrees at tt with 2 pF at its shunt gate and has 67 with 4 pF.
    * - C5
      - The imbalance was read on the trial word, not the final one.
      - serious
