@@ -22,16 +22,16 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 | db_linearity | at most 1.0 dB | 0.738 | 0.989 | 0.863 | schematic, expcore extracted |
 | range_40db | at least 40 dB (stretch) | 35.73 | 38.27 | 31.48 | schematic, expcore extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
-| imbalance_trimmed | -4 to 4 % | -1.908 to 0.899 (16 seeds) | -2.059 to 0.4133 (16 seeds) | -2.449 to 2.238 (16 seeds) | schematic, expcore extracted |
-| imbalance_untrimmed | printed (stretch) | -5.851 to 3.647 (16 seeds) | -5.329 to 5.029 (16 seeds) | -5.735 to 3.106 (16 seeds) | schematic, expcore extracted |
-| psrr_1k | at least 40 dB | 83.41 to 105.3 (16 seeds) |  |  | schematic, expcore extracted |
-| psrr_100k | at least 30 dB | 61.14 to 90.25 (16 seeds) |  |  | schematic, expcore extracted |
+| imbalance_trimmed | -4 to 4 % | -1.335 to 1.492 (16 seeds) | -1.391 to 0.4106 (16 seeds) | -2.927 to 1.717 (16 seeds) | schematic, expcore extracted |
+| imbalance_untrimmed | printed (stretch) | -5.765 to 3.123 (16 seeds) | -6.093 to 3.298 (16 seeds) | -5.303 to 2.875 (16 seeds) | schematic, expcore extracted |
+| psrr_1k | at least 40 dB | 83.26 to 105.1 (16 seeds) |  |  | schematic, expcore extracted |
+| psrr_100k | at least 30 dB | 62.25 to 90.23 (16 seeds) |  |  | schematic, expcore extracted |
 | bandwidth | at least 100 kHz | 505.8 | 451.7 | 592.6 | schematic, expcore extracted |
-| supply_current | at most 80 uA | 66.64 |  |  | schematic, expcore extracted |
-| function_typical | at least 30 dB | 35.91 |  |  | schematic, expcore extracted |
-| function | at least 30 dB | 35.91 | 38.49 | 31.48 | schematic, expcore extracted |
-| loop_stability | at least 60 deg | 69.4 | 82.99 | 81.97 | schematic, expcore extracted |
-| startup | at most 20 us | 11.77 | 15.26 | 8.928 | schematic, expcore extracted |
+| supply_current | at most 80 uA | 66.65 |  |  | schematic, expcore extracted |
+| function_typical | at least 30 dB | 35.92 |  |  | schematic, expcore extracted |
+| function | at least 30 dB | 35.92 | 38.52 | 31.48 | schematic, expcore extracted |
+| loop_stability | at least 60 deg | 69.27 | 82.73 | 81.97 | schematic, expcore extracted |
+| startup | at most 20 us | 12.98 | 16.43 | 10.06 | schematic, expcore extracted |
 | model_agreement | at most 0.5 dB | not run |  |  |  |
 | thd_model | at most -40 dBc (stretch) | not run |  |  |  |
 | sar_bench | at most 0 | not run |  |  |  |
@@ -42,27 +42,31 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 | control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
 | control_supply_current | at most 80 uA | 76.74 | 75.54 | 76.65 | schematic, expcore extracted |
 | mode_change | -0.3 to 0.3 % | 0.04363 | 0.01 | 0.1634 | schematic, expcore extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -289.1 to 823.2 (16 seeds) | 698.5 to 1622 (16 seeds) | -2203 to -373.7 (16 seeds) | schematic, expcore extracted |
-| follower_stability | at most 1.0 dB | 0.106 | 0 | 1.625 | schematic, expcore extracted |
-| shifter_stability | at most 1.0 dB | 0.06963 | 0 | 0.359 | schematic, expcore extracted |
-| return_stability | at most 0.8 | 0.4547 | 0.4325 | 0.4739 | schematic, expcore extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -213.6 to -96.52 (16 seeds) | -205.3 to -127.4 (16 seeds) | -260.6 to -63.87 (16 seeds) | schematic, expcore extracted |
+| follower_stability | at least 60 deg | 68.99 | 71.3 | 66.8 | schematic, expcore extracted |
+| shifter_margin | at least 60 deg | 85.88 | 94.85 | 76.61 | schematic, expcore extracted |
+| return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
+| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3595 | schematic, expcore extracted |
+| return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
 | m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
 | m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
 | sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
-| recovery_time | at most 10 us | 27.52 | 37.32 | 23.19 | schematic, expcore extracted |
-| whole_gain_top | 20 to 30 dB | 22.08 | 21.67 | 21.86 | schematic, expcore extracted |
+| recovery_time | at most 10 us | 27.97 | 37.08 | 21.05 | schematic, expcore extracted |
+| whole_gain_top | 20 to 30 dB | 22.09 | 21.69 | 21.86 | schematic, expcore extracted |
 | whole_gain_bottom | -25 to -5 dB | -13.83 | -16.82 | -9.622 | schematic, expcore extracted |
 
 The drawn core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, shifter inputs at an AVSS-referred zero):
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| core_imbalance_trimmed | -4 to 4 % | -0.6937 to -0.0962 (16 seeds) | -0.7328 to -0.021 (16 seeds) | -0.6901 to -0.0181 (16 seeds) | extracted core |
-| core_imbalance_untrimmed | printed (stretch) | -6.439 to 7.173 (16 seeds) | -6.568 to 7.642 (16 seeds) | -6.189 to 6.668 (16 seeds) | extracted core |
+| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted core |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted core |
 
 The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,700 um2), and its planted layout fault fails LVS. The whole-IP planted fault (return_to_avss) moves the line error to 4.1 dB at tt, 5.1 dB at ss_cold and 4.6 dB at ff_hot, and fails db_linearity.
 
-VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 27.5 us after reset release at tt (37.3 us at ss_cold, 23.2 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/notes/expdiv-vgen-floor.md).
+VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 28.0 us after reset release at tt (37.1 us at ss_cold, 21.0 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/attempts/vgen-floor.md).
+
+The op-amp's offset is read in operation, at zero control once the converter loop has settled. Every die is left about 180 uV off, the nominal one included, and some seeds end at a rail of the op-amp's trim, so opamp_trimmed_offset is open. The quad's followers, the level shifters and the return follower are each judged by their loop gain, opened inside the netlist that the bench simulates (fvfloop bench).
 
 ![Gain against control at tt](doc/gain_vs_control.png)
 
@@ -72,7 +76,7 @@ The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots
 
 ### Run time
 
-One `signoff run signoff/oroagc.toml` took 11.5 minutes of wall time and 72 CPU minutes on 8 cores, and `signoff run signoff/expcore.toml` about 2 minutes and 4 CPU minutes, faults included (`time` around each run). The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
+One `signoff run signoff/oroagc.toml -j 6` of this revision took 19.2 minutes of wall time and 95.5 CPU minutes, faults included, while other simulations shared the 8 cores (`time` around the run). The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
 
 | Bench | CPU s at tt / ss_cold / ff_hot |
 |---|---|
