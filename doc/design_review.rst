@@ -167,8 +167,8 @@ faults found there, and what the design does about them now.
    * - F4
      - tt, 16 seeds: the op-amp's offset (0.56 mV, 1 sigma) exceeded its +-1 mV trim on 2 seeds.
      - serious
-     - See the op-amp's notes in doc/notes.
-     - opamp_trimmed_offset over 16 seeds at every corner.
+     - Not mended yet. The search still ends at code 0 or 31 on 2 to 3 of 16 seeds at each corner.
+     - opamp_trimmed_offset over 16 seeds at every corner, which is missed and open.
    * - F5
      - tt: DONE rose about 5 us before the converter had settled.
      - serious
@@ -197,8 +197,11 @@ Review of the revised plan
    * - G1
      - ss_cold: the offset search nulls at the detector's trip point, 0.35 V from the converter's gate.
      - serious
-     - See the op-amp's notes in doc/notes.
-     - opamp_trimmed_offset, measured in operation over 16 seeds at every corner.
+     - Not mended yet. Read in operation at zero control once the converter loop has settled, every
+       die is left about 180 uV off (-214 to -97 uV at tt, -261 uV at worst at ff_hot), with a spread
+       of 28 uV, so the error is systematic.
+     - opamp_trimmed_offset, measured in operation over 16 seeds at every corner, which is missed and
+       open.
    * - G2
      - ss_cold: with the converter's gate held at AVSS during CAL, the op-amp climbs it at 9 mV/us.
      - serious
