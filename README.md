@@ -76,7 +76,7 @@ The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots
 
 ### Run time
 
-One `signoff run signoff/oroagc.toml -j 6` of this revision took 19.2 minutes of wall time and 95.5 CPU minutes, faults included, while other simulations shared the 8 cores (`time` around the run). The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
+The whole `.ci/run` of this revision in a fresh clone took 20.7 minutes of wall time and 109.8 CPU minutes on 8 cores (`time` around the run, with other simulations sharing the machine), past the aim of 100 CPU minutes, which is listed as open. One `signoff run signoff/oroagc.toml -j 6` on its own took 19.2 minutes and 95.5 CPU minutes, faults included. The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
 
 | Bench | CPU s at tt / ss_cold / ff_hot |
 |---|---|
@@ -119,7 +119,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make demo    # installs requirements.txt with pip, builds the SAR library, runs the whole circuit at tt
-make test    # the tests, then signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 15 minutes on 8 cores)
+make test    # the tests, then signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 21 minutes on 8 cores)
 ```
 
 `make demo` prints the gains at both ends of the span, the supply current, the calibration time, the trim words and the imbalance after trim.
