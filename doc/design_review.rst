@@ -167,7 +167,7 @@ faults found there, and what the design does about them now.
    * - F4
      - tt, 16 seeds: the op-amp's offset (0.56 mV, 1 sigma) exceeded its +-1 mV trim on 2 seeds.
      - serious
-     - Not mended yet. The search still ends at code 0 or 31 on 2 to 3 of 16 seeds at each corner.
+     - Not mended yet. The search still ends at code 0 or 31 on 2, 1 and 3 of 16 seeds at tt, ss_cold and ff_hot.
      - opamp_trimmed_offset over 16 seeds at every corner, which is missed and open.
    * - F5
      - tt: DONE rose about 5 us before the converter had settled.

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["ss_cold_hv", "ff_hot_lv", "ss_hot", "ff_cold", "ff_rc_high", "ss_rc_low"]
 BENCHES = [("bias", "startup", []),
            ("expctl, expcore, expdiv", "follower", []),
-           ("expcore", "fvfloop", []),
+           ("expcore, expdiv", "fvfloop", []),
            ("expctl, expcore, expdiv", "modeshift", []),
            ("whole gain path", "gainlin", []),
            ("opamp, vtoi", "loop", []),

@@ -76,7 +76,7 @@ The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots
 
 ### Run time
 
-The whole `.ci/run` of this revision in a fresh clone took 20.7 minutes of wall time and 109.8 CPU minutes on 8 cores (`time` around the run, with other simulations sharing the machine), past the aim of 100 CPU minutes, which is listed as open. One `signoff run signoff/oroagc.toml -j 6` on its own took 19.2 minutes and 95.5 CPU minutes, faults included. The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
+Two `.ci/run` of this revision in fresh clones took 20.7 and 21.6 minutes of wall time and 109.8 and 124.5 CPU minutes on 8 cores (`time` around each run, with other simulations sharing the machine), past the aim of 100 CPU minutes, which is listed as open. One `signoff run signoff/oroagc.toml -j 6` on its own took 19.2 minutes and 95.5 CPU minutes, faults included. The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
 
 | Bench | CPU s at tt / ss_cold / ff_hot |
 |---|---|
@@ -92,7 +92,7 @@ The whole `.ci/run` of this revision in a fresh clone took 20.7 minutes of wall 
 | modeshift | 2.0 / 2.0 / 1.6 |
 | follower | 3.7 / 3.8 / 3.4 |
 
-These single-bench times were taken on the circuits before the level shifters grew and before the reset release moved to 10 us, so the calibrating benches now take a little longer. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
+The fvfloop bench is not in this table, since it was not timed on its own. These single-bench times were taken on the circuits before the level shifters grew and before the reset release moved to 10 us, so the calibrating benches now take a little longer. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
 
 ## Using the IP
 

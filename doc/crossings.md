@@ -18,9 +18,9 @@ at each crossing. Every figure is from the schematic.
 | bias | startup | ss_cold_hv | startup | 16.4181 us | at most 20 | met |
 | expctl, expcore, expdiv | follower | ff_hot_lv | shifter_stability | 0.356444 dB | at most 1 | met |
 | expctl, expcore, expdiv | follower | ss_rc_low | return_stability | 0.377802 | at most 0.8 | met |
-| expcore | fvfloop | ff_cold | follower_stability | 64.85 deg | at least 60 | met |
-| expcore | fvfloop | ff_hot_lv | shifter_margin | 75.1 deg | at least 60 | met |
-| expcore | fvfloop | ff_cold | return_margin | 64.45 deg | at least 60 | met |
+| expcore, expdiv | fvfloop | ff_cold | follower_stability | 64.85 deg | at least 60 | met |
+| expcore, expdiv | fvfloop | ff_hot_lv | shifter_margin | 75.1 deg | at least 60 | met |
+| expcore, expdiv | fvfloop | ff_cold | return_margin | 64.45 deg | at least 60 | met |
 | expctl, expcore, expdiv | modeshift | ff_hot_lv | mode_change | 0.165641 % | at least -0.3, at most 0.3 | met |
 | whole gain path | gainlin | ff_hot_lv | gain_range | 31.521 dB | at least 30 | met |
 | whole gain path | gainlin | ss_hot | max_gain | 20.282 dB | at least 20 | met |
