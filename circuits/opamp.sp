@@ -13,6 +13,17 @@ xrst_n1 reset calb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xrst_n2 reset STROBE AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 xrsti_p resetb reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 xrsti_n resetb reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+* delay the stage reset behind the precharge switch
+* When STROBE rose, xpre and xrsw opened together and the precharge switch's charge reached stage1
+* through Cc while stage1 was still tied to OUT, a -4 mV kick that biased every decision toward a
+* high OUT. xrsw now opens about 40 ns after reset falls, so stage1 settles back first.
+xdl1_p rdl1 reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starved pull-up, its long channel sets the 40 ns delay
+xdl1_n rdl1 reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast pull-down, so the reset itself starts at once
+xdl1_c rdl1 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF for the starved pull-up to charge
+xdl2_p reset_d rdl1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter squares the slow ramp
+xdl2_n reset_d rdl1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+xdl3_p resetb_d reset_d AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter for the dummies
+xdl3_n resetb_d reset_d AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 
 * invert trim bits
 xti4_p trimb4 OTRIM4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
@@ -63,6 +74,15 @@ xs1a tap7 OTRIM1 tbit1 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xs1b tap9 trimb1 tbit1 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
 xs0a tap7 OTRIM0 tbit0 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
 xs0b tap8 trimb0 tbit0 AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steering switch
+
+* half-LSB unit, one tap apart in calibration and in operation
+* The binary search ends on the code just below the trip point, so without this unit every die was
+* left between -62 and 0 uV. A quarter-microamp unit moved by one segment shifts the trip point by half
+* an LSB in calibration only, which centres the residual on zero.
+xth tcash tail_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit source, the same length
+xthc tbith tail_bpc tcash AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit cascode
+xsha tap7 calb tbith AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in calibration
+xshb tap8 CAL tbith AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on in operation, at the string's centre
 
 * source string
 xr01 source_p tap1 AVSS sky130_fd_pr__res_high_po w=5.73 l=0.92 $ 125 Ohm, one LSB at 0.5 uA
@@ -124,9 +144,9 @@ xpre_n comp_sw reset VPRE AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpre_p comp_sw resetb VPRE AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
 
 * reset both stages to their trip point
-xrsw stage1 reset OUT AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, both ends sit near 0.75 V
-xrsw_d1 stage1 resetb stage1 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy takes back the charge the switch leaves on stage1
-xrsw_d2 OUT resetb OUT AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same on the OUT side
+xrsw stage1 reset_d OUT AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NMOS only, both ends sit near 0.75 V
+xrsw_d1 stage1 resetb_d stage1 AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy takes back the charge the switch leaves on stage1
+xrsw_d2 OUT resetb_d OUT AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same on the OUT side
 
 * detect decision
 xm7 detect OUT AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one xm6 copy at a quarter of its current
