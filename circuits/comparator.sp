@@ -17,13 +17,18 @@ xck1   strobeb STROBE AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xck2   strobeb STROBE AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
 
 * StrongARM, PMOS input, outputs reset low
-xmt    tail strobeb AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+* The tail is a long device and each output carries 18 fF, so the input pair integrates for a
+* few ns before the NMOS pair regenerates. With a minimum-length tail the outputs tripped within
+* the STROBE edge, and at ff_hot one seed decided at -27 mV instead of near zero.
+xmt    tail strobeb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail switch, its long channel limits the current that charges the outputs
 xm1a   pa ISNA tail AVDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um2 per side, about 3 mV offset
 xm1b   pb ISNB tail AVDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as xm1a
 xm2a   outa outb pa AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled PMOS
 xm2b   outb outa pb AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled PMOS
 xm3a   outa outb AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled NMOS
 xm3b   outb outa AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled NMOS
+xcoa   outa AVSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF, sets the integration before regeneration
+xcob   outb AVSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same as xcoa
 xr1a   outa strobeb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
 xr1b   outb strobeb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset
 xr2a   pa strobeb AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset of the inner node
