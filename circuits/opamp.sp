@@ -16,10 +16,12 @@ xrsti_n resetb reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * delay the stage reset behind the precharge switch
 * When STROBE rose, xpre and xrsw opened together and the precharge switch's charge reached stage1
 * through Cc while stage1 was still tied to OUT, a -4 mV kick that biased every decision toward a
-* high OUT. xrsw now opens about 40 ns after reset falls, so stage1 settles back first.
-xdl1_p rdl1 reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starved pull-up, its long channel sets the 40 ns delay
+* high OUT. xrsw now opens about 50 ns after reset falls at ff_hot, later at the slower corners,
+* so stage1 settles back first. With half the capacitor it opened after 28 ns at ff_hot, and the
+* kick that remained left every die there about 45 uV low.
+xdl1_p rdl1 reset AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starved pull-up, its long channel sets the delay
 xdl1_n rdl1 reset AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast pull-down, so the reset itself starts at once
-xdl1_c rdl1 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF for the starved pull-up to charge
+xdl1_c rdl1 AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF for the starved pull-up to charge
 xdl2_p reset_d rdl1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter squares the slow ramp
 xdl2_n reset_d rdl1 AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
 xdl3_p resetb_d reset_d AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter for the dummies

@@ -8,6 +8,6 @@ The die calibrated with VCTL at the top is left with about 1 mV of offset. At th
 
 ## Fix
 
-Not mended in these circuits. Check that both stages of the op-amp return to the detector's trip point while STROBE is low, so that each decision depends only on the trial code. The recovery bench takes its final value from each run's own words, so its figures are not moved by this.
+Not mended in these circuits. The stage reset now opens after the precharge switch (see the note on the op-amp's reset release), which removed a kick that biased every decision, but whether the words still depend on VCTL during calibration has not been run again. Check that both stages of the op-amp return to the detector's trip point while STROBE is low, so that each decision depends only on the trial code. The recovery bench takes its final value from each run's own words, so its figures are not moved by this.
 
 Figures in this note are from the schematic at tt, from `signoff sim signoff/oroagc.toml recovery --corner tt` and the whole bench, and from the recovery transient with the op-amp's nodes saved.
