@@ -25,6 +25,9 @@ rctl vctl_src vctl 10k
 vcal cal 0 0
 .include benches/core_midcode.inc
 
+* No KLU here: below the span at ss_cold it settled the operating point with
+* the gain core's tail node at 13 mV instead of 1.22 V (see the notes)
+
 .control
 set num_threads=1
 let steps = 36

@@ -22,7 +22,7 @@ def ac_deck(gtrim, otrim):
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
-             ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
+             ".options klu", ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
     for offset in offsets:
         lines += [f"let vset = $vrefs + ({offset:.6f})",
                   "alter vctl dc = $&vset",

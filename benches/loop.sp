@@ -58,6 +58,9 @@ lbreak opout gate 1g
 cinject gate inject 1
 vinject inject 0 dc 0 ac 1
 
+* KLU solves the extracted core's matrix faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 let pm_worst = 360

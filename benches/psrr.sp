@@ -26,6 +26,9 @@ rctl vctl_src vctl 10k
 vcal cal 0 0
 .include benches/core_midcode.inc
 
+* KLU solves the extracted core's matrix faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 

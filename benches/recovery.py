@@ -35,7 +35,7 @@ def operating_deck(gtrim, otrim, offset):
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
-             ".control", "set num_threads=1",
+             ".options klu", ".control", "set num_threads=1",
              "op", "let vref = v(vcref)", "set vrefs = \"$&vref\"",
              f"let vset = $vrefs + ({offset:.6f})",
              "alter vctl dc = $&vset",

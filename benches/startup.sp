@@ -34,6 +34,9 @@ vo0 otrim0 0 0
 xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0
 + otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core
 
+* KLU solves the extracted core's matrix faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 save v(avdd) v(voutp) v(voutn)

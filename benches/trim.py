@@ -38,7 +38,7 @@ def deck():
              "vsb db fb 0",
              "xfa fa fa 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
              "xfb fb fb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
-             ".control", "set num_threads=1",
+             ".options klu", ".control", "set num_threads=1",
              "op", *imbalance("mid"),
              f"alter vg{BITS - 1} dc = 0"]
 

@@ -4,11 +4,13 @@ whole: oroagc calibrates, then a 20 kHz tone at each end of the control span
 .include circuits/oroagc.sp
 .model sar_logic d_cosim(simulation="$ROOT/build/sar_cosim.so")
 
-* The comparator regenerates from a few mV within the 0.1 ns edge of STROBE,
-* and ngspice resolved it at random with the default truncation tolerance.
-* reltol=1e-4 keeps every decision that a 0.05 ns step limit gives, while
-* ngspice chooses its own step and cuts it at each clock and strobe edge.
+* The comparator and the op-amp decide within a few ns of each STROBE edge,
+* and ngspice resolved them at random with the default truncation tolerance.
+* With reltol=1e-4 ngspice chooses its own step, cuts it at each clock and
+* strobe edge, and gives the words of a run with a finer step limit.
+* KLU solves the extracted core's matrix faster than the default solver.
 .option reltol=1e-4
+.options klu
 
 * supplies, and a reference current with a mirror's output resistance
 vavdd avdd 0 {vdd}
@@ -35,8 +37,9 @@ vstep vctl_src vctl_zero pwl(0 -0.15 110u -0.15 110.1u 0.15)
 rctl vctl_src vctl 10k
 
 * 1 MHz clock, reset released at 10 us, once the level shifters have settled
-* from the control's value at the operating point
-vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+* from the control's value at the operating point; the clock stops after 18
+* cycles, once DONE is high, as the datasheet allows
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 18)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 10u 0 10.005u {dvdd})
 rrst rst_src rst_n 1k
@@ -46,7 +49,7 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 .control
 set num_threads=1
 save v(done) v(voutp) v(voutn) i(vavdd)
-tran 1n 167u 0 20n
+tran 1n 167u 0 100n
 
 * AVDD current over the top window's whole period
 meas tran idd_top avg i(vavdd) from=116u to=166u

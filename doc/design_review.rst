@@ -167,8 +167,12 @@ faults found there, and what the design does about them now.
    * - F4
      - tt, 16 seeds: the op-amp's offset (0.56 mV, 1 sigma) exceeded its +-1 mV trim on 2 seeds.
      - serious
-     - Not mended yet. The search still ends at code 0 or 31 on 2, 1 and 3 of 16 seeds at tt, ss_cold and ff_hot.
-     - opamp_trimmed_offset over 16 seeds at every corner, which is missed and open.
+     - Partly mended. Once the systematic error of G1 was removed, only ff_hot has dice at a rail of
+       the trim: seeds 9 and 15 end at 11111, and seed 15 is left at -86 uV. No die at tt or ss_cold
+       ends at a rail. The offset spread itself is unchanged; a longer first-stage mirror or a larger
+       input pair would narrow it, and neither is built.
+     - opamp_trimmed_offset over 16 seeds at every corner, met at tt and ss_cold, missed at ff_hot and
+       open.
    * - F5
      - tt: DONE rose about 5 us before the converter had settled.
      - serious
@@ -177,9 +181,10 @@ faults found there, and what the design does about them now.
    * - F6
      - The sign-off run took 35.7 minutes and 225 CPU minutes, mostly in fixed 0.5 ns steps.
      - serious
-     - The transients let ngspice choose its step between the clock and strobe edges, with a 20 ns
-       limit, and keep every decision of a 0.05 ns reference. gainlin over 16 seeds and the crossings
-       are make targets outside CI.
+     - The transients let ngspice choose its step between the clock and strobe edges, with a 100 ns
+       limit, stop the clock once DONE is high, and solve with KLU; the words match those of a 20 ns
+       limit on 17 dice at tt and ff_hot. gainlin over 16 seeds and the crossings are make targets
+       outside CI. The CPU time is still past the aim of 100 minutes and open (ci_cpu_time).
      - The run time that the README records.
 
 Review of the revised plan
@@ -197,11 +202,14 @@ Review of the revised plan
    * - G1
      - ss_cold: the offset search nulls at the detector's trip point, 0.35 V from the converter's gate.
      - serious
-     - Not mended yet. Read in operation at zero control once the converter loop has settled, every
-       die is left about 180 uV off (-214 to -97 uV at tt, -261 uV at worst at ff_hot), with a spread
-       of 28 uV, so the error is systematic.
-     - opamp_trimmed_offset, measured in operation over 16 seeds at every corner, which is missed and
-       open.
+     - Mended. The systematic error, about -180 uV on every die, came from the precharge switch's
+       kick into stage1 when the stage reset opened with it; the stage reset now opens about 50 ns
+       later. A half-size tail unit moves by one segment between CAL and operation, so the binary
+       search's truncation leaves the residual centred on zero. Over 16 seeds the residual is -43 to
+       33 uV at tt and -31 to 59 uV at ss_cold; at ff_hot the dice inside the trim lie between -55 and
+       9 uV (the record of the op-amp's trimmed offset).
+     - opamp_trimmed_offset, measured in operation over 16 seeds at every corner; it is missed only at
+       ff_hot, on the die beyond the trim's range (F4).
    * - G2
      - ss_cold: with the converter's gate held at AVSS during CAL, the op-amp climbs it at 9 mV/us.
      - serious

@@ -1,5 +1,7 @@
 """Sources and decks that the command benches share."""
 
+import math
+
 from . import spice
 
 # Gain-control span about VCREF, fixed in the datasheet.
@@ -7,16 +9,29 @@ SPAN_V = 0.15
 WORD_BITS = 5
 
 # ngspice chooses its own step and cuts it at every clock and strobe edge.
-# The 20 ns limit bounds the step while the analog settles between edges, and
-# reltol=1e-4 keeps every comparator decision that a 0.05 ns limit gives.
+# The 100 ns limit bounds the step while the analog settles between edges, and
+# with reltol=1e-4 the words are those of a run with a finer step limit. KLU
+# solves the extracted core's matrix faster than the default solver.
 TRAN_STEP = "1n"
-TRAN_MAX_STEP = "20n"
-TRAN_OPTIONS = ".option reltol=1e-4"
+TRAN_MAX_STEP = "100n"
+TRAN_OPTIONS = ".option reltol=1e-4\n.options klu"
 
 # The SAR's outputs reach the core 1 ns after the operating point, so CAL rises
 # then and the level shifters settle from wherever the control left them. Reset
 # is released after 10 us, inside the 20 us that a user holds it after power-up.
 RELEASE_US = 10.0
+# DONE rises on the eighth rising clock edge after release (7.5 us); the clock
+# stops after that edge, as the datasheet allows once DONE is high.
+CLOCK_CYCLES_AFTER_RELEASE = 8
+
+
+def clock_pulses(release_us):
+    """Clock pulses up to and including the edge on which DONE rises.
+
+    The rising edges fall at 0.5 us, 1.5 us and so on.
+    """
+    first = math.ceil(release_us - 0.5)
+    return first + CLOCK_CYCLES_AFTER_RELEASE
 
 
 def code_of(figures, word):
@@ -79,7 +94,7 @@ def calibration_deck(title, stop_us, release_us=RELEASE_US, control_offset=None,
              f'.model sar_logic d_cosim(simulation="{spice.cosim_library()}")',
              TRAN_OPTIONS,
              *supplies(control_offset),
-             "vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)",
+             f"vclk clk_src 0 pulse(0 {{dvdd}} 0.5u 5n 5n 495n 1u {clock_pulses(release_us)})",
              "rclk clk_src clk 1k",
              f"vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{dvdd}})",
              "rrst rst_src rst_n 1k",

@@ -17,21 +17,21 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| gain_range | at least 30 dB | 35.73 | 38.27 | 31.48 | schematic, expcore extracted |
-| max_gain | at least 20 dB | 21.9 | 21.44 | 21.87 | schematic, expcore extracted |
-| db_linearity | at most 1.0 dB | 0.738 | 0.989 | 0.863 | schematic, expcore extracted |
-| range_40db | at least 40 dB (stretch) | 35.73 | 38.27 | 31.48 | schematic, expcore extracted |
+| gain_range | at least 30 dB | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
+| max_gain | at least 20 dB | 21.91 | 21.45 | 21.87 | schematic, expcore extracted |
+| db_linearity | at most 1.0 dB | 0.601 | 0.809 | 0.794 | schematic, expcore extracted |
+| range_40db | at least 40 dB (stretch) | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
-| imbalance_trimmed | -4 to 4 % | -1.335 to 1.492 (16 seeds) | -1.391 to 0.4106 (16 seeds) | -2.927 to 1.717 (16 seeds) | schematic, expcore extracted |
-| imbalance_untrimmed | printed (stretch) | -5.765 to 3.123 (16 seeds) | -6.093 to 3.298 (16 seeds) | -5.303 to 2.875 (16 seeds) | schematic, expcore extracted |
-| psrr_1k | at least 40 dB | 83.26 to 105.1 (16 seeds) |  |  | schematic, expcore extracted |
-| psrr_100k | at least 30 dB | 62.25 to 90.23 (16 seeds) |  |  | schematic, expcore extracted |
-| bandwidth | at least 100 kHz | 505.8 | 451.7 | 592.6 | schematic, expcore extracted |
-| supply_current | at most 80 uA | 66.65 |  |  | schematic, expcore extracted |
-| function_typical | at least 30 dB | 35.92 |  |  | schematic, expcore extracted |
-| function | at least 30 dB | 35.92 | 38.52 | 31.48 | schematic, expcore extracted |
-| loop_stability | at least 60 deg | 69.27 | 82.73 | 81.97 | schematic, expcore extracted |
-| startup | at most 20 us | 12.98 | 16.43 | 10.06 | schematic, expcore extracted |
+| imbalance_trimmed | -4 to 4 % | -1.982 to 0.8462 (16 seeds) | -1.743 to 0.6997 (16 seeds) | -3.122 to 0.8573 (16 seeds) | schematic, expcore extracted |
+| imbalance_untrimmed | printed (stretch) | -5.763 to 3.122 (16 seeds) | -6.084 to 3.3 (16 seeds) | -5.301 to 2.875 (16 seeds) | schematic, expcore extracted |
+| psrr_1k | at least 40 dB | 83.48 to 120.9 (16 seeds) |  |  | schematic, expcore extracted |
+| psrr_100k | at least 30 dB | 60.84 to 93.76 (16 seeds) |  |  | schematic, expcore extracted |
+| bandwidth | at least 100 kHz | 505.7 | 451.7 | 592.4 | schematic, expcore extracted |
+| supply_current | at most 80 uA | 67.01 |  |  | schematic, expcore extracted |
+| function_typical | at least 30 dB | 35.2 |  |  | schematic, expcore extracted |
+| function | at least 30 dB | 35.2 | 37.14 | 31.06 | schematic, expcore extracted |
+| loop_stability | at least 60 deg | 65.52 | 76.72 | 80.62 | schematic, expcore extracted |
+| startup | at most 20 us | 12.66 | 16.09 | 9.678 | schematic, expcore extracted |
 | model_agreement | at most 0.5 dB | not run |  |  |  |
 | thd_model | at most -40 dBc (stretch) | not run |  |  |  |
 | sar_bench | at most 0 | not run |  |  |  |
@@ -40,20 +40,20 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 | sar_setup | at least 0 ns | not run |  |  |  |
 | sar_hold | at least 0 ns | not run |  |  |  |
 | control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
-| control_supply_current | at most 80 uA | 76.74 | 75.54 | 76.65 | schematic, expcore extracted |
-| mode_change | -0.3 to 0.3 % | 0.04363 | 0.01 | 0.1634 | schematic, expcore extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -213.6 to -96.52 (16 seeds) | -205.3 to -127.4 (16 seeds) | -260.6 to -63.87 (16 seeds) | schematic, expcore extracted |
-| follower_stability | at least 60 deg | 68.99 | 71.3 | 66.8 | schematic, expcore extracted |
-| shifter_margin | at least 60 deg | 85.88 | 94.85 | 76.61 | schematic, expcore extracted |
+| control_supply_current | at most 80 uA | 77.06 | 75.86 | 76.97 | schematic, expcore extracted |
+| mode_change | -0.3 to 0.3 % | 0.04363 | -0.007075 | 0.1634 | schematic, expcore extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -43.31 to 33.19 (16 seeds) | -30.74 to 59.11 (16 seeds) | -86.26 to 8.96 (16 seeds) | schematic, expcore extracted |
+| follower_stability | at least 60 deg | 68.99 | 71.31 | 66.8 | schematic, expcore extracted |
+| shifter_margin | at least 60 deg | 85.88 | 94.86 | 76.61 | schematic, expcore extracted |
 | return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
-| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3595 | schematic, expcore extracted |
+| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3596 | schematic, expcore extracted |
 | return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
 | m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
 | m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
 | sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
-| recovery_time | at most 10 us | 27.97 | 37.08 | 21.05 | schematic, expcore extracted |
-| whole_gain_top | 20 to 30 dB | 22.09 | 21.69 | 21.86 | schematic, expcore extracted |
-| whole_gain_bottom | -25 to -5 dB | -13.83 | -16.82 | -9.622 | schematic, expcore extracted |
+| recovery_time | at most 10 us | 27.07 | 33.3 | 21.09 | schematic, expcore extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 21.67 | 21.86 | schematic, expcore extracted |
+| whole_gain_bottom | -25 to -5 dB | -13.08 | -15.46 | -9.198 | schematic, expcore extracted |
 
 The drawn core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, shifter inputs at an AVSS-referred zero):
 
@@ -64,9 +64,9 @@ The drawn core on its own, from its extracted layout (a 5-bit trim search on DC 
 
 The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,700 um2), and its planted layout fault fails LVS. The whole-IP planted fault (return_to_avss) moves the line error to 4.1 dB at tt, 5.1 dB at ss_cold and 4.6 dB at ff_hot, and fails db_linearity.
 
-VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 28.0 us after reset release at tt (37.1 us at ss_cold, 21.0 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/attempts/vgen-floor.md).
+VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 27.1 us after reset release at tt (33.3 us at ss_cold, 21.1 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/attempts/vgen-floor.md).
 
-The op-amp's offset is read in operation, at zero control once the converter loop has settled. Every die is left about 180 uV off, the nominal one included, and some seeds end at a rail of the op-amp's trim, so opamp_trimmed_offset is open. The quad's followers, the level shifters and the return follower are each judged by their loop gain, opened inside the netlist that the bench simulates (fvfloop bench).
+The op-amp's offset is read in operation, at zero control once the converter loop has settled. The stage reset opens after the precharge switch of the Miller capacitor, so its kick no longer biases the decisions, and a half-size tail unit moves by one segment between CAL and operation, so the binary search leaves the residual centred on zero. The row holds over 16 seeds at tt and ss_cold. At ff_hot one die (seed 15) has an offset beyond the ±1 mV of the trim and is left at -86 uV, so opamp_trimmed_offset is open (doc/attempts/opamp-trimmed-offset.md). The comparator's tail is a long device with 18 fF on each output, so it integrates its input for a few ns before it regenerates; with a minimum-length tail one die at ff_hot missed imbalance_trimmed (doc/notes/comparator-regeneration.md). The quad's followers, the level shifters and the return follower are each judged by their loop gain, opened inside the netlist that the bench simulates (fvfloop bench).
 
 ![Gain against control at tt](doc/gain_vs_control.png)
 
@@ -76,23 +76,27 @@ The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots
 
 ### Run time
 
-Two `.ci/run` of this revision in fresh clones took 20.7 and 21.6 minutes of wall time and 109.8 and 124.5 CPU minutes on 8 cores (`time` around each run, with other simulations sharing the machine), past the aim of 100 CPU minutes, which is listed as open. One `signoff run signoff/oroagc.toml -j 6` on its own took 19.2 minutes and 95.5 CPU minutes, faults included. The 48 calibration transients now run 10 us longer, so that the op-amp's offset is read once the converter loop has settled, and the fvfloop bench is new. The CPU time of a single run of each bench, from `/usr/bin/time` around `signoff sim signoff/oroagc.toml BENCH --corner CORNER --samples 0` at tt, ss_cold and ff_hot:
+One `signoff run signoff/expcore.toml -j 8` and one `signoff run signoff/oroagc.toml -j 8` of this revision, on this machine with nothing else running, took 21.0 minutes of wall time and 117.9 CPU minutes in all (`/usr/bin/time` around each run), faults included. That is under the aim of 30 minutes of wall time but past the aim of 100 CPU minutes, which is listed as open (ci_cpu_time). The transients let ngspice choose its step between the clock and strobe edges up to 100 ns, stop the clock once DONE is high and solve with KLU; ctlsweep and fvfloop keep the default solver (doc/notes/ctlsweep-false-operating-point.md).
 
-| Bench | CPU s at tt / ss_cold / ff_hot |
-|---|---|
-| calibrate, one seed | 9.3 / 8.3 / 8.0 |
-| whole | 25.9 / 22.7 / 24.0 |
-| gainlin | 24.3 / 24.7 / 22.2 |
-| recovery | 41.4 / 40.5 / 39.2 |
-| ctlsweep | 24.0 / 28.7 / 25.1 |
-| startup | 7.5 / 5.7 / 5.2 |
-| psrr, one seed | 2.4 / 2.7 / 2.2 |
-| bandwidth | 1.9 / 2.1 / 1.9 |
-| loop | 2.3 / 2.9 / 2.5 |
-| modeshift | 2.0 / 2.0 / 1.6 |
-| follower | 3.7 / 3.8 / 3.4 |
+The CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, four benches at a time on 8 cores, and how many runs of it `signoff run` makes:
 
-The fvfloop bench is not in this table, since it was not timed on its own. These single-bench times were taken on the circuits before the level shifters grew and before the reset release moved to 10 us, so the calibrating benches now take a little longer. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
+| Bench | CPU s at tt | Runs in `signoff run` |
+|---|---|---|
+| calibrate | 77.5 | 51 (the nominal die and 16 seeds at each corner) |
+| ctlsweep | 353.0 | 3 |
+| gainlin | 270.2 | 6 (3, and 3 more for the planted fault) |
+| recovery | 161.8 | 3 |
+| fvfloop | 155.6 | 3 |
+| whole | 81.8 | 3 |
+| startup | 39.9 | 3 |
+| follower | 33.6 | 3 |
+| loop | 19.9 | 3 |
+| psrr | 17.0 | 16 |
+| bandwidth | 11.3 | 3 |
+| trim (expcore) | 10.2 | 48 (16 seeds at each corner) |
+| modeshift | 9.9 | 3 |
+
+In the whole-IP run above, the 51 calibration transients took 2573 s of run time summed over their runs (about 40 % of its CPU time), the three ctlsweep runs 1168 s and the three gainlin runs 624 s, with as much again for the planted fault's gainlin runs (each run's time from its folder's file times). Every point of the AC sweeps in ctlsweep and gainlin finds its operating point afresh through gmin stepping, which is where their time goes. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
 
 ## Using the IP
 

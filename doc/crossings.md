@@ -15,22 +15,22 @@ at each crossing. Every figure is from the schematic.
 
 | Block | Bench | Crossing | Row | Figure | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| bias | startup | ss_cold_hv | startup | 16.4181 us | at most 20 | met |
-| expctl, expcore, expdiv | follower | ff_hot_lv | shifter_stability | 0.356444 dB | at most 1 | met |
-| expctl, expcore, expdiv | follower | ss_rc_low | return_stability | 0.377802 | at most 0.8 | met |
+| bias | startup | ss_cold_hv | startup | 15.9981 us | at most 20 | met |
+| expctl, expcore, expdiv | follower | ff_hot_lv | shifter_stability | 0.356465 dB | at most 1 | met |
+| expctl, expcore, expdiv | follower | ss_rc_low | return_stability | 0.3778 | at most 0.8 | met |
 | expcore, expdiv | fvfloop | ff_cold | follower_stability | 64.85 deg | at least 60 | met |
-| expcore, expdiv | fvfloop | ff_hot_lv | shifter_margin | 75.1 deg | at least 60 | met |
+| expcore, expdiv | fvfloop | ff_hot_lv | shifter_margin | 74.92 deg | at least 60 | met |
 | expcore, expdiv | fvfloop | ff_cold | return_margin | 64.45 deg | at least 60 | met |
 | expctl, expcore, expdiv | modeshift | ff_hot_lv | mode_change | 0.165641 % | at least -0.3, at most 0.3 | met |
-| whole gain path | gainlin | ff_hot_lv | gain_range | 31.521 dB | at least 30 | met |
-| whole gain path | gainlin | ss_hot | max_gain | 20.282 dB | at least 20 | met |
-| whole gain path | gainlin | ff_cold | db_linearity | 1.612 dB | at most 1 | missed |
-| whole gain path | gainlin | ff_hot_lv | range_40db | 31.521 dB | at least 40 | missed |
+| whole gain path | gainlin | ff_hot_lv | gain_range | 30.967 dB | at least 30 | met |
+| whole gain path | gainlin | ss_hot | max_gain | 20.297 dB | at least 20 | met |
+| whole gain path | gainlin | ff_cold | db_linearity | 1.496 dB | at most 1 | missed |
+| whole gain path | gainlin | ff_hot_lv | range_40db | 30.967 dB | at least 40 | missed |
 | whole gain path | gainlin | ss_hot | m3_headroom | 0.219 V | at least 0.25 | missed |
 | whole gain path | gainlin | ss_rc_low | m4_headroom | 0.2029 V | at least 0.18 | met |
 | whole gain path | gainlin | ss_hot | sink_headroom | 0.5399 V | at least 0.33 | met |
 | opamp, vtoi | loop | all | none | failed |  | failed: loop ss_rc_low: the measure f_unity, phase_at found nothing, and other figures rest on it; see build/signoff/crossings.loop/spec/loop/ss_rc_low/run.log / row loop_stability, not measured: 3 of 6 runs gave no value: at ff_hot_lv, the measure f_unity, phase_at found nothing, and other figures rest on it; see build/signoff/crossings.loop/spec/loop/ff_hot_lv/run.log / Not a sign-off. Schematic of bias, opamp, vtoi, gaincore, comparator and 2 more; runs in build/signoff/crossings.loop/spec |
-| gaincore | bandwidth | ss_hot | bandwidth | 423.769 kHz | at least 100 | met |
+| gaincore | bandwidth | ss_hot | bandwidth | 423.747 kHz | at least 100 | met |
 | comparator and SAR | calibrate | ss_cold_hv | cal_time | 7.50249 us | at most 10 | met |
 
 Rows missed or failed: 4. Commands run:
