@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import dblin, spice  # noqa: E402
-from oroagc.testbench import SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
+from oroagc.testbench import SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
 
 POINTS = 31
 CORE = "xdut.xgen.xcore"
@@ -22,7 +22,7 @@ def ac_deck(gtrim, otrim):
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
-             ".options klu", ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
+             SOLVER_OPTIONS, ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
     for offset in offsets:
         lines += [f"let vset = $vrefs + ({offset:.6f})",
                   "alter vctl dc = $&vset",

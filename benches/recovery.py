@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import spice  # noqa: E402
-from oroagc.testbench import SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
+from oroagc.testbench import SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
 
 # A tail current within 5.9% of its operating value holds the gain within 0.5 dB.
 TOLERANCE = 0.059
@@ -35,7 +35,7 @@ def operating_deck(gtrim, otrim, offset):
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
-             ".options klu", ".control", "set num_threads=1",
+             SOLVER_OPTIONS, ".control", "set num_threads=1",
              "op", "let vref = v(vcref)", "set vrefs = \"$&vref\"",
              f"let vset = $vrefs + ({offset:.6f})",
              "alter vctl dc = $&vset",

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import spice  # noqa: E402
+from oroagc.testbench import SOLVER_OPTIONS  # noqa: E402
 
 BITS = 5
 FIGURES = ("imbalance_untrimmed_pct", "imbalance_pct", "gtrim_code")
@@ -38,7 +39,7 @@ def deck():
              "vsb db fb 0",
              "xfa fa fa 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
              "xfb fb fb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6",
-             ".options klu", ".control", "set num_threads=1",
+             SOLVER_OPTIONS, ".control", "set num_threads=1",
              "op", *imbalance("mid"),
              f"alter vg{BITS - 1} dc = 0"]
 

@@ -19,7 +19,7 @@ xck2   strobeb STROBE AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * StrongARM, PMOS input, outputs reset low
 * The tail is a long device and each output carries 18 fF, so the input pair integrates for a
 * few ns before the NMOS pair regenerates. With a minimum-length tail the outputs tripped within
-* the STROBE edge, and at ff_hot one seed decided at -27 mV instead of near zero.
+* the STROBE edge, and at ff_hot one seed's decisions turned only at -27 mV.
 xmt    tail strobeb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail switch, its long channel limits the current that charges the outputs
 xm1a   pa ISNA tail AVDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 8 um2 per side, about 3 mV offset
 xm1b   pb ISNB tail AVDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as xm1a

@@ -10,11 +10,13 @@ WORD_BITS = 5
 
 # ngspice chooses its own step and cuts it at every clock and strobe edge.
 # The 100 ns limit bounds the step while the analog settles between edges, and
-# with reltol=1e-4 the words are those of a run with a finer step limit. KLU
-# solves the extracted core's matrix faster than the default solver.
+# with reltol=1e-4 the words are those of a run with a finer step limit.
 TRAN_STEP = "1n"
 TRAN_MAX_STEP = "100n"
-TRAN_OPTIONS = ".option reltol=1e-4\n.options klu"
+# KLU solves the extracted core's matrix faster than the default solver. The
+# ctlsweep and fvfloop decks keep the default one (see the notes).
+SOLVER_OPTIONS = ".options klu"
+TRAN_OPTIONS = f".option reltol=1e-4\n{SOLVER_OPTIONS}"
 
 # The SAR's outputs reach the core 1 ns after the operating point, so CAL rises
 # then and the level shifters settle from wherever the control left them. Reset
