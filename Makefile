@@ -71,3 +71,11 @@ gds:
 
 layout-plot: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
+
+# SAR logic: the Verilator testbench, the reset test and the block through the flow
+.PHONY: sar
+
+sar:
+	$(SIGNOFF) sim $(CONFIG) sar_tb --corner tt
+	$(SIGNOFF) sim $(CONFIG) sar_reset --corner tt
+	$(SIGNOFF) sim $(CONFIG) sar_flow --corner tt
