@@ -41,6 +41,7 @@ xdut avdd 0 dvdd ibias vinp vinn voutp voutn vctl vcref clk rst_n done oroagc
 set num_threads=1
 save v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0) v(xdut.xcore.vsrc) v(xdut.xcore.vgen) @r.xdut.xcore.xcmp.xrsa0.rbody[i] @r.xdut.xcore.xcmp.xrsb0.rbody[i]
 tran 1n 34u 0 100n
+wrdata calibrate_wave.txt v(rst_n) v(done) v(dvdd) v(xdut.gtrim4) v(xdut.gtrim3) v(xdut.gtrim2) v(xdut.gtrim1) v(xdut.gtrim0) v(xdut.otrim4) v(xdut.otrim3) v(xdut.otrim2) v(xdut.otrim1) v(xdut.otrim0)
 
 * time from reset release to DONE
 meas tran t_release when v(rst_n)=0.9 rise=1

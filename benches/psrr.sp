@@ -51,6 +51,7 @@ alter vin ac = 0
 alter vavdd ac = 1
 ac dec 10 1k 100k
 let leak = mag(v(voutp) - v(voutn))
+wrdata psrr_curve.txt db(ac1.gain/leak)
 meas ac leak_1k find leak at=1k
 meas ac leak_100k find leak at=100k
 let psrr_1k_db = db($gain_1k / leak_1k)
