@@ -2,13 +2,15 @@
 """Plot the drawn generator core from its GDS."""
 
 import argparse
+import sys
+from pathlib import Path
 
 import klayout.db as db
-import matplotlib
+from matplotlib.collections import PolyCollection
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.collections import PolyCollection  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from plot_common import finish, page  # noqa: E402
 
 # drawn layers, bottom first: GDS layer, colour, opacity
 LAYERS = [("n-well", (64, 20), "#c8c8c8", 0.5), ("diffusion", (65, 20), "#3c9c3c", 0.8),
@@ -21,7 +23,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="GDS written by layout/expcore.py")
     parser.add_argument("output", help="PNG file to write")
+    parser.add_argument("--label", action="append", help="view and command, printed under the plot")
     args = parser.parse_args()
+    labels = args.label or ["drawn layout: make layout-plot (layout/expcore.py writes the GDS, "
+                            "scripts/plot_layout.py draws it)"]
 
     print(f"reading {args.gds}")
     layout = db.Layout()
@@ -29,7 +34,7 @@ def main():
     cell = layout.top_cell()
     scale = layout.dbu
 
-    figure, axes = plt.subplots(figsize=(6.4, 8.4), dpi=110)
+    figure, axes = page()
     for name, (number, datatype), colour, alpha in LAYERS:
         index = layout.find_layer(number, datatype)
         if index is None:
@@ -48,9 +53,7 @@ def main():
     axes.set_title(f"{cell.name}, {box.width() * scale:.0f} x {box.height() * scale:.0f} um, "
                    "drawn by layout/expcore.py", fontsize=9)
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    figure.tight_layout()
-    figure.savefig(args.output)
-    print(f"wrote {args.output}")
+    finish(figure, labels, args.output)
 
 
 if __name__ == "__main__":
