@@ -47,11 +47,9 @@ test: pytest signoff
 clean:
 	rm -rf build spec
 
-# Gain curve of the typical corner, from a fresh gainlin run on the schematic
-plots: setup cosim
-	$(SIGNOFF) sim $(CONFIG) gainlin --corner tt
-	$(PYTHON) scripts/plot_gain.py build/signoff/oroagc.sim.gainlin/spec/gainlin/tt/sweep.txt \
-		doc/gain_vs_control.png --label "schematic, tt, signoff sim signoff/oroagc.toml gainlin --corner tt"
+# Datasheet plots, each from fresh runs under build/plots. The gain plot
+# comes last because the model bench is not merged yet and fails.
+plots: setup cosim layout-plot plot-response plot-psrr plot-calibration area plot-gain
 
 # gainlin over the 16 mismatch seeds at tt, recorded in doc/seeds.md
 seeds: setup cosim
@@ -71,3 +69,46 @@ gds:
 
 layout-plot: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
+
+# Datasheet plots and the area estimate
+PLOTS := build/plots
+CORNERS := tt,ss_cold,ff_hot
+VIEW := schematic, expcore extracted
+
+.PHONY: plot-gain plot-response plot-psrr plot-calibration area
+
+# Each view has its own output folder, since --schematic writes to the
+# same default folder as the extracted run.
+plot-gain: setup cosim gds
+	$(SIGNOFF) sim $(CONFIG) gainlin --corner $(CORNERS) -j 2 --out $(PLOTS)/gainlin_extracted
+	$(SIGNOFF) sim $(CONFIG) gainlin --corner $(CORNERS) -j 2 --schematic --out $(PLOTS)/gainlin_schematic
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 2 --out $(PLOTS)/model
+	$(PYTHON) scripts/plot_gain.py doc/gain_vs_control.png \
+		$(foreach c,tt ss_cold ff_hot,--schematic $(c)=$(PLOTS)/gainlin_schematic/spec/gainlin/$(c)/sweep.txt \
+		--extracted $(c)=$(PLOTS)/gainlin_extracted/spec/gainlin/$(c)/sweep.txt \
+		--model $(c)=$(PLOTS)/model/spec/model/$(c)/curves.txt) \
+		--label "schematic: signoff sim $(CONFIG) gainlin --corner $(CORNERS) --schematic" \
+		--label "extracted (expcore extracted, the rest schematic): signoff sim $(CONFIG) gainlin --corner $(CORNERS)" \
+		--label "model: signoff sim $(CONFIG) model --corner $(CORNERS)"
+
+plot-response: setup gds
+	$(SIGNOFF) sim $(CONFIG) response --corner tt --out $(PLOTS)/response
+	$(PYTHON) scripts/plot_response.py $(PLOTS)/response/spec/response/tt/response_top.txt \
+		$(PLOTS)/response/spec/response/tt/response_bottom.txt doc/gain_vs_frequency.png \
+		--label "$(VIEW): signoff sim $(CONFIG) response --corner tt"
+
+# The seeds' folders are tt_sample_N; the nominal die needs its own run.
+plot-psrr: setup gds
+	$(SIGNOFF) sim $(CONFIG) psrr --corner tt --samples 16 -j 2 --out $(PLOTS)/psrr
+	$(SIGNOFF) sim $(CONFIG) psrr --corner tt --samples 0 --out $(PLOTS)/psrr_nominal
+	$(PYTHON) scripts/plot_psrr.py $(PLOTS)/psrr/spec/psrr/tt_sample_*/psrr_curve.txt doc/psrr_vs_frequency.png \
+		--nominal $(PLOTS)/psrr_nominal/spec/psrr/tt/psrr_curve.txt \
+		--label "$(VIEW): signoff sim $(CONFIG) psrr --corner tt --samples 16, and --samples 0 for the nominal die"
+
+plot-calibration: setup cosim gds
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --out $(PLOTS)/calibrate
+	$(PYTHON) scripts/plot_calibration.py $(PLOTS)/calibrate/spec/calibrate/tt/calibrate_wave.txt \
+		doc/calibration.png --label "$(VIEW): signoff sim $(CONFIG) calibrate --corner tt --samples 0"
+
+area:
+	$(PYTHON) scripts/area_estimate.py
