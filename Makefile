@@ -100,10 +100,10 @@ plot-gain: setup cosim gds
 		--label "model: signoff sim $(CONFIG) model --corner $(CORNERS)"
 
 plot-response: setup gds
-	$(SIGNOFF) sim $(CONFIG) response --corner tt --out $(PLOTS)/response
-	$(PYTHON) scripts/plot_response.py $(PLOTS)/response/spec/response/tt/response_top.txt \
-		$(PLOTS)/response/spec/response/tt/response_bottom.txt doc/gain_vs_frequency.png \
-		--label "$(VIEW): signoff sim $(CONFIG) response --corner tt"
+	$(SIGNOFF) sim $(CONFIG) bandwidth --corner tt --out $(PLOTS)/bandwidth
+	$(PYTHON) scripts/plot_response.py $(PLOTS)/bandwidth/spec/bandwidth/tt/response_top.txt \
+		$(PLOTS)/bandwidth/spec/bandwidth/tt/response_bottom.txt doc/gain_vs_frequency.png \
+		--label "$(VIEW): signoff sim $(CONFIG) bandwidth --corner tt"
 
 # The seeds' folders are tt_sample_N; the nominal die needs its own run.
 plot-psrr: setup gds

@@ -1,4 +1,4 @@
-bandwidth: -3 dB bandwidth at the top of the span, words 10000
+bandwidth: gain against frequency at both ends of the span, words 10000
 .include circuits/expgen.sp
 .include circuits/oroagc_core.sp
 
@@ -31,19 +31,37 @@ vcal cal 0 0
 .control
 set num_threads=1
 
-* set the control to the top of the span
+* ends of the span from the operating point
 op
 let vtop = v(vcref) + 0.15
-alter vctl dc = $&vtop
+let vbottom = v(vcref) - 0.15
+set vtops = "$&vtop"
+set vbottoms = "$&vbottom"
 
-* gain against frequency
+* gain against frequency at the top of the span
+alter vctl dc = $vtops
 ac dec 20 100 10meg
 let gain = db(mag(v(voutp) - v(voutn)))
 meas ac gain_1k find gain at=1k
 let edge = gain_1k - 3
 meas ac f3db when gain=edge fall=1
 let bw_khz = f3db / 1e3
+let phase = 180 / pi * cph(v(voutp) - v(voutn))
 echo bw_khz = $&bw_khz
 echo gain_1k_db = $&gain_1k
+wrdata response_top.txt gain phase
+
+* gain against frequency at the bottom of the span
+alter vctl dc = $vbottoms
+ac dec 20 100 10meg
+let gain = db(mag(v(voutp) - v(voutn)))
+meas ac gain_1k_bottom find gain at=1k
+let edge = gain_1k_bottom - 3
+meas ac f3db_bottom when gain=edge fall=1
+let bw_bottom_khz = f3db_bottom / 1e3
+let phase = 180 / pi * cph(v(voutp) - v(voutn))
+echo gain_1k_bottom_db = $&gain_1k_bottom
+echo bw_bottom_khz = $&bw_bottom_khz
+wrdata response_bottom.txt gain phase
 .endc
 .end

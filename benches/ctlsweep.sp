@@ -26,7 +26,10 @@ vcal cal 0 0
 .include benches/core_midcode.inc
 
 * No KLU here: below the span at ss_cold it settled the operating point with
-* the gain core's tail node at 13 mV instead of 1.22 V (see the notes)
+* the gain core's tail node at 13 mV instead of 1.22 V (see the notes).
+* The AC analysis keeps its operating point for the AVDD current, so each
+* control value costs one operating point instead of two.
+.options keepopinfo
 
 .control
 set num_threads=1
@@ -39,20 +42,22 @@ op
 let supply = v(avdd)
 set supply = "$&supply"
 setplot const
+destroy all
 
 * step the control from AVSS to AVDD in 36 steps
 while index <= steps
   let vset = $supply * index / steps
   set vset = "$&vset"
   alter vctl dc = $vset
-  op
-  let idd = -i(vavdd) * 1e6
-  set idd = "$&idd"
   ac lin 1 1k 1k
   let gdb = db(mag(v(voutp) - v(voutn)))
   set gdb = "$&gdb"
+  setplot previous
+  let idd = -i(vavdd) * 1e6
+  set idd = "$&idd"
   echo control $vset gain_db $gdb idd_ua $idd
   setplot const
+  destroy all
   if $idd > idd_worst
     let idd_worst = $idd
   end

@@ -14,7 +14,9 @@ from oroagc.testbench import SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of, 
 
 # A tail current within 5.9% of its operating value holds the gain within 0.5 dB.
 TOLERANCE = 0.059
-STOP_US = 120.0
+# The record runs 60 us past reset release, about twice the slowest recovery
+# of the three corners; a tail still outside the band then reads as 60 us.
+STOP_US = 70.0
 ENDS = (("bottom", -SPAN_V), ("top", SPAN_V))
 
 
