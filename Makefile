@@ -29,6 +29,8 @@ demo:
 	@$(MAKE) --no-print-directory setup
 	@echo "demo: building the SAR's co-simulation library"
 	@$(MAKE) --no-print-directory cosim
+	@echo "demo: drawing the generator core, which every bench simulates extracted"
+	@$(MAKE) --no-print-directory gds
 	@echo "demo: whole circuit at tt, calibration and then a 20 kHz tone at the bottom and the top of the span"
 	@$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	@echo "demo: calibration at tt, nominal die, trim words and branch balance"
