@@ -71,3 +71,12 @@ gds:
 
 layout-plot: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
+
+# Verilog-A model of the gain path, compiled for any x86-64 host
+.PHONY: model
+
+model: build/oroagc.osdi
+
+build/oroagc.osdi: model/oroagc.va
+	mkdir -p build
+	openvaf --target_cpu generic -o $@ model/oroagc.va

@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+"""Verilog-A model of the gain path against the transistors."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oroagc import modelfit, spice  # noqa: E402
+from oroagc.testbench import SPAN_V, supplies  # noqa: E402
+
+ROOT = spice.project_root()
+OSDI = ROOT / "build/oroagc.osdi"
+SOURCE = ROOT / "model/oroagc.va"
+
+# Both words at mid code with CAL low, so no calibration is run.
+MID_CODE = 0b10000
+RATIO = 0.36
+STEP_V = 0.01
+CLAMP_SPAN_V = 0.3
+CLAMP_STEP_V = 0.015
+CONVERTER_LEVELS = 40
+PROBE_V = 0.5e-3
+TONE_HZ = 1e3
+OUTPUT_VPP = 0.1
+TONE_PERIODS = 4
+LOAD_F = 2e-12
+CHECK_DB = 0.01
+
+GEN = "xgen"
+FOLD_A = f"@m.{GEN}.xdiv.xfa.msky130_fd_pr__nfet_01v8[id]"
+FOLD_B = f"@m.{GEN}.xdiv.xfb.msky130_fd_pr__nfet_01v8[id]"
+
+
+def word_sources():
+    lines = ["vcal cal 0 0", "vstrobe strobe 0 0"]
+    for word in ("gtrim", "otrim"):
+        for bit in range(5):
+            level = "{dvdd}" if MID_CODE >> bit & 1 else "0"
+            lines.append(f"v{word}{bit} {word}{bit} 0 {level}")
+    return lines
+
+
+def bias_lines():
+    return ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "ibias avdd ibias 5u", "ribias avdd ibias 20meg",
+            "xbias avdd 0 ibias vbn vbnc vbp vbpc bias"]
+
+
+def columns(path, count):
+    """Values of the vectors that wrdata wrote, one array each."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected {2 * count} finite ones")
+    return [data[:, 2 * index + 1] for index in range(count)], data[:, 0]
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise spice.SimulationError(f"the deck printed no {name}")
+    return figures[name]
+
+
+# Every sweep of the transistors is a transient through holds far longer than any
+# time constant of the circuit, so each sample is a DC point solved from the one
+# before. The kit runs ngspice in its hs mode, where every point of a .dc sweep
+# starts cold and takes an operating point of its own.
+HOLD_S = 1.0
+TRAN_OPTIONS = ".options method=gear trtol=1000"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
+
+
+def transient(points, samples):
+    stop = points[-1][0]
+    return f"tran {HOLD_S / 4:g} {stop:g} 0 {HOLD_S / 2:g}"
+
+
+def sampled(path, count, samples):
+    values, time = columns(path, count)
+    try:
+        return modelfit.pick_samples(time, values, samples, 1e-6 * HOLD_S)
+    except modelfit.FitError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+
+
+# Generator, loaded by the op-amp and converter, control through 10 kOhm
+def generator_deck(points, samples):
+    lines = ["* model bench: generator block", *spice.header_lines(),
+             f".include {ROOT / 'circuits/expgen.sp'}", *bias_lines(), *word_sources(),
+             "ectl vctl_zero 0 vcref 0 1", f"vctl vctl_src vctl_zero {pwl(points)}", "rctl vctl_src vctl 10k",
+             f"{GEN} avdd 0 vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vgen isna isnb vbn vbnc vbp vbpc expgen",
+             "xamp avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vpre vbn vbnc vbp vbpc opamp",
+             "xvi avdd 0 opout vsrc tail cal vpre vbn vbnc vbp vtoi",
+             "vtail tail 0 1.2",
+             "xcmp avdd 0 isna isnb cal strobe gcmp comparator",
+             "cw_vgen vgen 0 20f",
+             TRAN_OPTIONS, ".control", "set num_threads=1",
+             f"save v(vctl_src) v(vctl_zero) v({GEN}.vcp) v(vcref) v(vgen) {FOLD_A} {FOLD_B}",
+             transient(points, samples),
+             f"let control = v({GEN}.vcp) - v(vcref)",
+             "let offset = v(vctl_src) - v(vctl_zero)",
+             f"let current_a = {FOLD_A}", f"let current_b = {FOLD_B}",
+             "wrdata generator.txt offset control current_a current_b v(vgen) v(vcref)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Converter, VGEN through 20 kOhm, the gain core as its load
+def converter_deck(points, samples):
+    lines = ["* model bench: converter block", *spice.header_lines(), *bias_lines(), *word_sources(),
+             f"vgen vgen_src 0 {pwl(points)}", "rgen vgen_src vgen 20k",
+             "vcm cm 0 0.9", "rip cm vinp 1k", "rin cm vinn 1k",
+             "xamp avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vpre vbn vbnc vbp vbpc opamp",
+             "xvi avdd 0 opout vsrc tail cal vpre vbn vbnc vbp vtoi",
+             "vsense tail tail_core 0",
+             "xgc 0 vinp vinn voutp voutn tail_core gaincore",
+             "cloadp voutp 0 2p", "cloadn voutn 0 2p",
+             TRAN_OPTIONS, ".control", "set num_threads=1",
+             "save v(vgen_src) i(vsense)",
+             transient(points, samples),
+             "wrdata converter.txt v(vgen_src) i(vsense)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Gain core, tail from a current source, inputs through 1 kOhm
+def gain_core_deck(top_tail):
+    lines = ["* model bench: gain core block", *spice.header_lines(),
+             "vcm cm 0 0.9", "vip vip_src cm dc 0 ac 0.5", "vin vin_src cm dc 0 ac -0.5",
+             "rip vip_src vinp 1k", "rin vin_src vinn 1k",
+             "itail 0 tail 1u",
+             "xgc 0 vinp vinn voutp voutn tail gaincore",
+             "cw_outp voutp 0 30f", "cw_outn voutn 0 30f", "cw_tail tail 0 30f",
+             "cloadp voutp 0 2p", "cloadn voutn 0 2p",
+             ".control", "set num_threads=1",
+             f"dc itail 20n 1u 20n vip {-PROBE_V} {PROBE_V} {2 * PROBE_V}",
+             "let common = (v(voutp) + v(voutn)) / 2",
+             "wrdata gaincore_low.txt v(voutp) v(voutn) common",
+             f"dc itail 1u 12u 0.25u vip {-PROBE_V} {PROBE_V} {2 * PROBE_V}",
+             "let common = (v(voutp) + v(voutn)) / 2",
+             "wrdata gaincore_high.txt v(voutp) v(voutn) common",
+             f"alter itail dc = {top_tail:.6e}"]
+    for tag, load in (("a", "2p"), ("b", "4p")):
+        lines += [f"alter cloadp {load}", f"alter cloadn {load}",
+                  "ac dec 40 10k 100meg",
+                  "let gd = mag(v(voutp) - v(voutn))",
+                  f"meas ac g0_{tag} find gd at=10k",
+                  f"let g3 = g0_{tag} / sqrt(2)",
+                  f"meas ac f3_{tag} when gd=g3 fall=1",
+                  f"echo pole_{tag} = $&f3_{tag}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gain_sweep():
+    """Control levels about VCREF, each held twice, once at each sign of the input step."""
+    count = int(round(2 * SPAN_V / STEP_V)) + 1
+    control = np.linspace(-SPAN_V, SPAN_V, count)
+    control_points, samples = modelfit.staircase(np.repeat(control, 2), HOLD_S)
+    input_points, _ = modelfit.staircase(np.tile([-PROBE_V, PROBE_V], count), HOLD_S)
+    return control, control_points, input_points, samples
+
+
+def gain_sources(control_points, input_points):
+    """The shared sources and loads, with the control and input following the sweep."""
+    lines = []
+    for line in supplies(control_offset=SPAN_V):
+        if line.startswith("vctl "):
+            line = f"vctl vctl_src vctl_zero {pwl(control_points)}"
+        elif line.startswith("vip "):
+            line = f"vip vip_src cm dc 0 ac 0.5 {pwl(input_points)}"
+        lines.append(line)
+    return lines
+
+
+def gain_lines(control_points, samples, record):
+    """The 1 kHz gain with the sources at time zero, then the sweep."""
+    return ["ac lin 1 1k 1k",
+            "let ac_gain = db(mag(v(voutp) - v(voutn)))",
+            "echo ac_bottom_db = $&ac_gain",
+            "save v(voutp) v(voutn)",
+            transient(control_points, samples),
+            f"wrdata {record} v(voutp) v(voutn)"]
+
+
+# Transistors: the whole core at mid code
+def transistor_deck(control_points, input_points, samples):
+    lines = ["* model bench: oroagc_core", *spice.header_lines(),
+             f".include {ROOT / 'circuits/expgen.sp'}",
+             f".include {ROOT / 'circuits/oroagc_core.sp'}",
+             *gain_sources(control_points, input_points), *word_sources(),
+             "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
+             "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core",
+             TRAN_OPTIONS, ".control", "set num_threads=1",
+             *gain_lines(control_points, samples, "transistor.txt"),
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_lines(parameters):
+    fields = " ".join(f"{name}={value:.8e}" for name, value in parameters.items())
+    return [f".model agc oroagc {fields}",
+            "nagc avdd 0 vinp vinn voutp voutn vctl vcref agc"]
+
+
+# Model: the same sources, loads and sweep around the Verilog-A instance. Only
+# the model decks load the OSDI file, with pre_osdi ahead of the netlist.
+def model_deck(parameters, control_points, input_points, samples):
+    lines = ["* model bench: Verilog-A model", *spice.header_lines()[:1],
+             *gain_sources(control_points, input_points), *model_lines(parameters),
+             TRAN_OPTIONS, ".control", f"pre_osdi {OSDI}", "set num_threads=1",
+             *gain_lines(control_points, samples, "model.txt"),
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tone_deck(parameters, amplitude):
+    stop = (TONE_PERIODS + 1) / TONE_HZ
+    step = 1 / (TONE_HZ * 2000)
+    lines = ["* model bench: Verilog-A model, tone at the top of the span", *spice.header_lines()[:1],
+             "vavdd avdd 0 {vdd}",
+             "vcm cm 0 0.9",
+             f"vip vip_src cm dc 0 sin(0 {amplitude / 2:.6e} {TONE_HZ:g})",
+             f"vin vin_src cm dc 0 sin(0 {-amplitude / 2:.6e} {TONE_HZ:g})",
+             "rip vip_src vinp 1k", "rin vin_src vinn 1k",
+             "ectl vctl_zero 0 vcref 0 1", f"vctl vctl_src vctl_zero {SPAN_V}", "rctl vctl_src vctl 10k",
+             "cloadp voutp 0 2p", "cloadn voutn 0 2p",
+             *model_lines(parameters),
+             ".control", f"pre_osdi {OSDI}", "set num_threads=1",
+             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             "let vd = v(voutp) - v(voutn)",
+             "wrdata tone.txt vd",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gain_curve(path, samples):
+    """Gain in dB at each control level from the step of the differential input."""
+    outp, outn = sampled(path, 2, samples)
+    differential = outp - outn
+    gain = (differential[1::2] - differential[0::2]) / (2 * PROBE_V)
+    if np.any(gain <= 0):
+        raise spice.SimulationError(f"{path}: the gain is not positive at every control point")
+    return 20 * np.log10(gain)
+
+
+def gain_core_curve(*paths):
+    """Tail current, gain and RL from the gain core's sweeps."""
+    tails, gains, loads = [], [], []
+    for path in paths:
+        (outp, outn, common), tail = columns(path, 3)
+        half = len(tail) // 2
+        if len(tail) != 2 * half or np.any(tail[:half] != tail[half:]):
+            raise spice.SimulationError(f"{path} does not hold two equal passes of the tail sweep")
+        tails.append(tail[:half])
+        gains.append(((outp - outn)[half:] - (outp - outn)[:half]) / (2 * PROBE_V))
+        loads.append(2 * common[:half] / tail[:half])
+    return np.concatenate(tails), np.concatenate(gains), float(np.median(np.concatenate(loads)))
+
+
+def check_ac(figures, gain, view):
+    bottom = figure(figures, "ac_bottom_db")
+    if abs(bottom - gain[0]) > CHECK_DB:
+        raise spice.SimulationError(f"{view}: the 1 kHz gain at the bottom, {bottom:.4f} dB, is not the swept "
+                                    f"{gain[0]:.4f} dB within {CHECK_DB} dB")
+    return bottom
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    thermal = modelfit.thermal_voltage(temp)
+    if not OSDI.is_file():
+        raise spice.SimulationError(f"{OSDI} is missing; build it with 'make model'")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise spice.SimulationError(f"{OSDI} is older than {SOURCE}; rebuild it with 'make model'")
+
+    # Generator block
+    levels = np.linspace(-CLAMP_SPAN_V, CLAMP_SPAN_V, int(round(2 * CLAMP_SPAN_V / CLAMP_STEP_V)) + 1)
+    points, samples = modelfit.staircase(levels, HOLD_S)
+    spice.run(generator_deck(points, samples), "generator", folder)
+    offset, control, current_a, current_b, vgen, vcref = sampled(folder / "generator.txt", 6, samples)
+    if np.max(np.abs(offset - levels)) > 1e-6:
+        raise spice.SimulationError("the generator's control did not reach its levels")
+    offset = levels
+    clamp = modelfit.fit_clamp(offset, control)
+    inside = np.abs(offset) <= SPAN_V + 1e-9
+    quad = modelfit.fit_quad(control[inside], current_a[inside], current_b[inside])
+    model_a, model_b = modelfit.quad_currents(control[inside], quad["iq"], quad["vov"], quad["ka"], quad["kb"])
+    divider = modelfit.fit_divider(model_a, model_b, vgen[inside], RATIO)
+    vgen_top = float(np.interp(SPAN_V, offset, vgen))
+
+    # Converter block, VGEN from 0.5 mV to 0.4 V in equal ratios
+    levels = np.geomspace(0.5e-3, 0.4, CONVERTER_LEVELS)
+    points, samples = modelfit.staircase(levels, HOLD_S)
+    spice.run(converter_deck(points, samples), "converter", folder)
+    vgen_in, tail_out = sampled(folder / "converter.txt", 2, samples)
+    converter = modelfit.fit_converter(vgen_in, tail_out)
+    tail_top = float(modelfit.tail_current(vgen_top, **converter))
+
+    # Gain core block
+    figures, _ = spice.run(gain_core_deck(tail_top), "gaincore", folder)
+    tail, gain, rl = gain_core_curve(folder / "gaincore_low.txt", folder / "gaincore_high.txt")
+    network = modelfit.output_network(figure(figures, "pole_a"), figure(figures, "pole_b"),
+                                      LOAD_F + 30e-15, 2 * LOAD_F + 30e-15, rl, tail_top)
+    # Fit n where the span takes the tail current, with some margin.
+    tail_bottom = float(modelfit.tail_current(float(np.interp(-SPAN_V, offset, vgen)), **converter))
+    used = (tail >= 0.7 * tail_bottom) & (tail <= 1.2 * tail_top)
+    core = modelfit.fit_gain_core(tail[used], gain[used], rl, network["lambda"], thermal)
+
+    parameters = {"vcref": float(np.median(vcref)), **clamp,
+                  "iq": quad["iq"], "vov": quad["vov"], "ka": quad["ka"], "kb": quad["kb"],
+                  "rdiv": divider["rdiv"], "beta5": divider["beta5"], "delta": divider["delta"], "ratio": RATIO,
+                  **converter, "rl": rl, **core,
+                  "lambda": network["lambda"], "cout": network["cout"] + 30e-15}
+
+    # Transistors and model over the same control sweep
+    control, control_points, input_points, samples = gain_sweep()
+    figures, _ = spice.run(transistor_deck(control_points, input_points, samples), "transistor", folder)
+    gain_t = gain_curve(folder / "transistor.txt", samples)
+    ac_t = check_ac(figures, gain_t, "transistors")
+
+    figures, _ = spice.run(model_deck(parameters, control_points, input_points, samples), "model", folder)
+    gain_m = gain_curve(folder / "model.txt", samples)
+    ac_m = check_ac(figures, gain_m, "model")
+    err_db, err_at = modelfit.largest_difference(control, gain_t, gain_m, (-SPAN_V, SPAN_V))
+    modelfit.write_curves(folder / "curves.txt", control, gain_t, gain_m)
+
+    # THD of the model at 100 mVpp out and maximum gain
+    amplitude = 0.5 * OUTPUT_VPP / 10 ** (gain_m[-1] / 20)
+    spice.run(tone_deck(parameters, amplitude), "tone", folder)
+    (differential,), time = columns(folder / "tone.txt", 1)
+    thd, fundamental = modelfit.thd_dbc(time, differential, TONE_HZ, 1 / TONE_HZ, TONE_PERIODS)
+
+    print("transistor curve: oroagc_core schematic with expcore extracted, GTRIM and OTRIM 10000, CAL low")
+    print("model curve: Verilog-A model/oroagc.va through OpenVAF, parameters fitted at this corner")
+    print("gain at each control point from a +-0.5 mV differential step, checked against the 1 kHz AC gain at the bottom")
+    print(f"1 kHz gain at the bottom: transistors {ac_t:.3f} dB, model {ac_m:.3f} dB")
+    print(f"largest difference at {err_at:+.3f} V about VCREF")
+    print(f"err_db = {err_db:.4f}")
+    print(f"thd_dbc = {thd:.2f}")
+    print(f"tone_out_vpp = {2 * fundamental:.4f}")
+    print(f"gain_top_transistor_db = {gain_t[-1]:.3f}")
+    print(f"gain_top_model_db = {gain_m[-1]:.3f}")
+    print(f"gain_bottom_transistor_db = {gain_t[0]:.3f}")
+    print(f"gain_bottom_model_db = {gain_m[0]:.3f}")
+    print(f"vcref_v = {parameters['vcref']:.4f}")
+    print(f"clamp_v = {clamp['vclamp']:.4f}")
+    print(f"iq_ua = {quad['iq'] * 1e6:.4f}")
+    print(f"vov_v = {quad['vov']:.4f}")
+    print(f"ka = {quad['ka']:.4f}")
+    print(f"kb = {quad['kb']:.4f}")
+    print(f"beta5_ua_per_v2 = {divider['beta5'] * 1e6:.3f}")
+    print(f"rdiv_kohm = {divider['rdiv'] * 1e-3:.2f}")
+    print(f"beta5_r_per_v = {divider['beta5'] * divider['rdiv']:.3f}")
+    print(f"delta_mv = {divider['delta'] * 1e3:.3f}")
+    print(f"rs_kohm = {converter['rs'] * 1e-3:.3f}")
+    print(f"vos_uv = {converter['vos'] * 1e6:.2f}")
+    print(f"ilim_ua = {converter['ilim'] * 1e6:.3f}")
+    print(f"rl_kohm = {rl * 1e-3:.2f}")
+    print(f"n = {core['n']:.4f}")
+    print(f"n_sqrt = {core['nsqrt']:.4f}")
+    print(f"n_lin = {core['nlin']:.4f}")
+    print(f"lambda_per_v = {network['lambda']:.4f}")
+    print(f"cout_ff = {parameters['cout'] * 1e15:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, modelfit.FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
