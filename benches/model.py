@@ -358,6 +358,7 @@ def main():
     print(f"vov_v = {quad['vov']:.4f}")
     print(f"ka = {quad['ka']:.4f}")
     print(f"kb = {quad['kb']:.4f}")
+    print(f"k_balance = {quad['kb'] - quad['ka']:.4f}")
     print(f"beta5_ua_per_v2 = {divider['beta5'] * 1e6:.3f}")
     print(f"rdiv_kohm = {divider['rdiv'] * 1e-3:.2f}")
     print(f"beta5_r_per_v = {divider['beta5'] * divider['rdiv']:.3f}")

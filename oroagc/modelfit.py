@@ -163,14 +163,15 @@ def fit_divider(current_a, current_b, vgen, ratio):
     # The law is linear in beta5 R, beta5 delta and beta5, so a weighted solve starts the fit.
     design = np.column_stack([current_a * vgen, vgen, (ratio - 0.5) * vgen ** 2]) / current_b[:, None]
     (beta_r, beta_delta, beta5), *_ = np.linalg.lstsq(design, np.ones_like(vgen), rcond=None)
-    if beta5 <= 0 or beta_r <= 0:
-        raise FitError("the divider's law gives no positive beta5 and R for these currents")
+    start = [beta5 * 1e4, beta_r / beta5 * 1e-5, beta_delta / beta5]
+    # Far from the law the linear solve can give a negative beta5; start near the drawn M5 and R then.
+    if beta5 <= 0 or beta_r <= 0 or abs(start[2]) >= 1.0:
+        start = [5.0, 1.0, 0.0]
 
     def residual(p):
         model = divider_vgen(current_a, current_b, p[0] * 1e-4, p[1] * 1e5, p[2], ratio)
         return 20.0 * np.log10(model / vgen)
 
-    start = [beta5 * 1e4, beta_r / beta5 * 1e-5, beta_delta / beta5]
     p = _solved(least_squares(residual, start, bounds=([1e-4, 1e-4, -1.0], [1e4, 1e4, 1.0])), "divider")
     return {"beta5": p[0] * 1e-4, "rdiv": p[1] * 1e5, "delta": p[2], "ratio": ratio}
 
