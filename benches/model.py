@@ -30,6 +30,13 @@ TONE_PERIODS = 4
 LOAD_F = 2e-12
 CHECK_DB = 0.01
 
+# Every sweep of the transistors is a transient through holds far longer than any
+# time constant of the circuit, so each sample is a DC point solved from the one
+# before. signoff runs ngspice in its hs mode, where every point of a .dc sweep
+# starts cold and takes an operating point of its own.
+HOLD_S = 1.0
+TRAN_OPTIONS = ".options method=gear trtol=1000"
+
 GEN = "xgen"
 FOLD_A = f"@m.{GEN}.xdiv.xfa.msky130_fd_pr__nfet_01v8[id]"
 FOLD_B = f"@m.{GEN}.xdiv.xfb.msky130_fd_pr__nfet_01v8[id]"
@@ -66,21 +73,12 @@ def figure(figures, name):
     return figures[name]
 
 
-# Every sweep of the transistors is a transient through holds far longer than any
-# time constant of the circuit, so each sample is a DC point solved from the one
-# before. The kit runs ngspice in its hs mode, where every point of a .dc sweep
-# starts cold and takes an operating point of its own.
-HOLD_S = 1.0
-TRAN_OPTIONS = ".options method=gear trtol=1000"
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
 
 
-def transient(points, samples):
-    stop = points[-1][0]
-    return f"tran {HOLD_S / 4:g} {stop:g} 0 {HOLD_S / 2:g}"
+def transient(points):
+    return f"tran {HOLD_S / 4:g} {points[-1][0]:g} 0 {HOLD_S / 2:g}"
 
 
 def sampled(path, count, samples):
@@ -92,7 +90,7 @@ def sampled(path, count, samples):
 
 
 # Generator, loaded by the op-amp and converter, control through 10 kOhm
-def generator_deck(points, samples):
+def generator_deck(points):
     lines = ["* model bench: generator block", *spice.header_lines(),
              f".include {ROOT / 'circuits/expgen.sp'}", *bias_lines(), *word_sources(),
              "ectl vctl_zero 0 vcref 0 1", f"vctl vctl_src vctl_zero {pwl(points)}", "rctl vctl_src vctl 10k",
@@ -104,7 +102,7 @@ def generator_deck(points, samples):
              "cw_vgen vgen 0 20f",
              TRAN_OPTIONS, ".control", "set num_threads=1",
              f"save v(vctl_src) v(vctl_zero) v({GEN}.vcp) v(vcref) v(vgen) {FOLD_A} {FOLD_B}",
-             transient(points, samples),
+             transient(points),
              f"let control = v({GEN}.vcp) - v(vcref)",
              "let offset = v(vctl_src) - v(vctl_zero)",
              f"let current_a = {FOLD_A}", f"let current_b = {FOLD_B}",
@@ -114,7 +112,7 @@ def generator_deck(points, samples):
 
 
 # Converter, VGEN through 20 kOhm, the gain core as its load
-def converter_deck(points, samples):
+def converter_deck(points):
     lines = ["* model bench: converter block", *spice.header_lines(), *bias_lines(), *word_sources(),
              f"vgen vgen_src 0 {pwl(points)}", "rgen vgen_src vgen 20k",
              "vcm cm 0 0.9", "rip cm vinp 1k", "rin cm vinn 1k",
@@ -125,7 +123,7 @@ def converter_deck(points, samples):
              "cloadp voutp 0 2p", "cloadn voutn 0 2p",
              TRAN_OPTIONS, ".control", "set num_threads=1",
              "save v(vgen_src) i(vsense)",
-             transient(points, samples),
+             transient(points),
              "wrdata converter.txt v(vgen_src) i(vsense)",
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -181,18 +179,18 @@ def gain_sources(control_points, input_points):
     return lines
 
 
-def gain_lines(control_points, samples, record):
+def gain_lines(control_points, record):
     """The 1 kHz gain with the sources at time zero, then the sweep."""
     return ["ac lin 1 1k 1k",
             "let ac_gain = db(mag(v(voutp) - v(voutn)))",
             "echo ac_bottom_db = $&ac_gain",
             "save v(voutp) v(voutn)",
-            transient(control_points, samples),
+            transient(control_points),
             f"wrdata {record} v(voutp) v(voutn)"]
 
 
 # Transistors: the whole core at mid code
-def transistor_deck(control_points, input_points, samples):
+def transistor_deck(control_points, input_points):
     lines = ["* model bench: oroagc_core", *spice.header_lines(),
              f".include {ROOT / 'circuits/expgen.sp'}",
              f".include {ROOT / 'circuits/oroagc_core.sp'}",
@@ -200,7 +198,7 @@ def transistor_deck(control_points, input_points, samples):
              "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
              "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core",
              TRAN_OPTIONS, ".control", "set num_threads=1",
-             *gain_lines(control_points, samples, "transistor.txt"),
+             *gain_lines(control_points, "transistor.txt"),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -213,11 +211,11 @@ def model_lines(parameters):
 
 # Model: the same sources, loads and sweep around the Verilog-A instance. Only
 # the model decks load the OSDI file, with pre_osdi ahead of the netlist.
-def model_deck(parameters, control_points, input_points, samples):
+def model_deck(parameters, control_points, input_points):
     lines = ["* model bench: Verilog-A model", *spice.header_lines()[:1],
              *gain_sources(control_points, input_points), *model_lines(parameters),
              TRAN_OPTIONS, ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-             *gain_lines(control_points, samples, "model.txt"),
+             *gain_lines(control_points, "model.txt"),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -286,7 +284,7 @@ def main():
     # Generator block
     levels = np.linspace(-CLAMP_SPAN_V, CLAMP_SPAN_V, int(round(2 * CLAMP_SPAN_V / CLAMP_STEP_V)) + 1)
     points, samples = modelfit.staircase(levels, HOLD_S)
-    spice.run(generator_deck(points, samples), "generator", folder)
+    spice.run(generator_deck(points), "generator", folder)
     offset, control, current_a, current_b, vgen, vcref = sampled(folder / "generator.txt", 6, samples)
     if np.max(np.abs(offset - levels)) > 1e-6:
         raise spice.SimulationError("the generator's control did not reach its levels")
@@ -301,7 +299,7 @@ def main():
     # Converter block, VGEN from 0.5 mV to 0.4 V in equal ratios
     levels = np.geomspace(0.5e-3, 0.4, CONVERTER_LEVELS)
     points, samples = modelfit.staircase(levels, HOLD_S)
-    spice.run(converter_deck(points, samples), "converter", folder)
+    spice.run(converter_deck(points), "converter", folder)
     vgen_in, tail_out = sampled(folder / "converter.txt", 2, samples)
     converter = modelfit.fit_converter(vgen_in, tail_out)
     tail_top = float(modelfit.tail_current(vgen_top, **converter))
@@ -324,11 +322,11 @@ def main():
 
     # Transistors and model over the same control sweep
     control, control_points, input_points, samples = gain_sweep()
-    figures, _ = spice.run(transistor_deck(control_points, input_points, samples), "transistor", folder)
+    figures, _ = spice.run(transistor_deck(control_points, input_points), "transistor", folder)
     gain_t = gain_curve(folder / "transistor.txt", samples)
     ac_t = check_ac(figures, gain_t, "transistors")
 
-    figures, _ = spice.run(model_deck(parameters, control_points, input_points, samples), "model", folder)
+    figures, _ = spice.run(model_deck(parameters, control_points, input_points), "model", folder)
     gain_m = gain_curve(folder / "model.txt", samples)
     ac_m = check_ac(figures, gain_m, "model")
     err_db, err_at = modelfit.largest_difference(control, gain_t, gain_m, (-SPAN_V, SPAN_V))
