@@ -40,7 +40,7 @@ demo:
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff: setup cosim gds
+signoff: setup cosim gds model
 	$(SIGNOFF) run signoff/expcore.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -89,7 +89,7 @@ VIEW := schematic, expcore extracted
 
 # Each view has its own output folder, since --schematic writes to the
 # same default folder as the extracted run.
-plot-gain: setup cosim gds
+plot-gain: setup cosim gds model
 	$(SIGNOFF) sim $(CONFIG) gainlin --corner $(CORNERS) -j 2 --out $(PLOTS)/gainlin_extracted
 	$(SIGNOFF) sim $(CONFIG) gainlin --corner $(CORNERS) -j 2 --schematic --out $(PLOTS)/gainlin_schematic
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 2 --out $(PLOTS)/model
@@ -122,3 +122,12 @@ plot-calibration: setup cosim gds
 
 area:
 	$(PYTHON) scripts/area_estimate.py
+
+# Verilog-A model of the gain path, compiled for any x86-64 host
+.PHONY: model
+
+model: build/oroagc.osdi
+
+build/oroagc.osdi: model/oroagc.va
+	mkdir -p build
+	openvaf --target_cpu generic -o $@ model/oroagc.va

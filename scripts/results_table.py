@@ -43,6 +43,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
     parser.add_argument("values")
+    parser.add_argument("--characteristics", action="store_true",
+                        help="minimum, typical and maximum over the corners and seeds, for the datasheet")
     args = parser.parse_args()
     rows, drawn = specs(args.config)
     # A configuration of kind models reports schematic while some of its leaves are drawn
@@ -55,6 +57,9 @@ def main():
             corner = record["where"].split()[0]
             found[record["row"], corner].append(float(record["value"]))
             views[record["row"]].add(VIEWS.get(record["netlist"], record["netlist"]))
+
+    if args.characteristics:
+        return characteristics(rows, found, views)
 
     print("| Row | Limit | " + " | ".join(CORNERS) + " | View |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
@@ -71,6 +76,25 @@ def main():
         if not any(cells):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
         print(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {', '.join(sorted(views[name]))} |")
+    return 0
+
+
+def characteristics(rows, found, views):
+    """One line a row: the lowest and highest value over every corner and seed, and tt's."""
+    print("| Row | Limit | Min | Typ | Max | Corners | View |")
+    print("|---|---|---|---|---|---|---|")
+    for name, spec in rows.items():
+        runs = {corner: found[name, corner] for corner in CORNERS if found.get((name, corner))}
+        if not runs:
+            print(f"| {name} | {limit(spec)} | not run |  |  |  |  |")
+            continue
+        values = [value for corner in runs for value in runs[corner]]
+        typical = runs.get("tt", [])
+        typ = f"{typical[0]:.4g}" if len(typical) == 1 else "" if not typical else f"{min(typical):.4g} to {max(typical):.4g}"
+        seeds = max(len(corner_values) for corner_values in runs.values())
+        where = ", ".join(runs) + (f" ({seeds} seeds)" if seeds > 1 else "")
+        print(f"| {name} | {limit(spec)} | {min(values):.4g} | {typ} | {max(values):.4g} | {where} | "
+              f"{', '.join(sorted(views[name]))} |")
     return 0
 
 

@@ -146,7 +146,7 @@ def run_gain(tmp_path, *options):
 
 
 def test_model_file_gives_its_model_column():
-    control, gain = read_view("model", CASES / "model_curves.txt")
+    control, gain = read_view("model", CASES / "plot_model_curves.txt")
     assert control[0] == pytest.approx(-0.15)
     assert gain[0] == pytest.approx(-13.7)
     assert gain[-1] == pytest.approx(21.7)
@@ -156,7 +156,7 @@ def test_gain_plot_with_the_model_curve(tmp_path):
     print("drawing the case with its model curve")
     sweep = CASES / "ideal_sweep.txt"
     result, output = run_gain(tmp_path, "--schematic", f"tt={sweep}", "--extracted", f"tt={sweep}",
-                              "--model", f"tt={CASES / 'model_curves.txt'}")
+                              "--model", f"tt={CASES / 'plot_model_curves.txt'}")
     assert result.returncode == 0, result.stderr
     assert "tt model: range 35.40 dB, line error 0.000 dB" in result.stdout
     assert png_size(output) == (900, 600)
