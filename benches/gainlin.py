@@ -10,40 +10,51 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import dblin, spice  # noqa: E402
-from oroagc.testbench import SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
+from oroagc.testbench import (HELD_OPTIONS, SPAN_V, calibration_deck, check_ac, code_of,  # noqa: E402
+                              core_sources, gain_staircase, held_gain, held_transient, pwl)
 
 POINTS = 31
 CORE = "xdut.xgen.xcore"
+M5 = "@m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt"
+ENDS = (("bottom", -SPAN_V), ("top", SPAN_V))
 
 
-def ac_deck(gtrim, otrim):
-    offsets = np.linspace(-SPAN_V, SPAN_V, POINTS)
-    lines = ["* gainlin AC sweep", *spice.header_lines(),
+def sweep_deck(gtrim, otrim, control_points, input_points):
+    """oroagc_core with the found words: the 1 kHz gain and headroom at both ends, then the held sweep."""
+    lines = []
+    for line in core_sources(gtrim, otrim):
+        if line == "vctl vctl_src 0 0.45":
+            line = f"ectl vctl_zero 0 vcref 0 1\nvctl vctl_src vctl_zero dc {-SPAN_V:.6f} {pwl(control_points)}"
+        elif line.startswith("vip "):
+            line = f"{line} {pwl(input_points)}"
+        lines.append(line)
+    lines = ["* gainlin sweep", *spice.header_lines(),
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
-             *core_sources(gtrim, otrim),
-             SOLVER_OPTIONS, ".control", "set num_threads=1", "op", "let vref = v(vcref)", "set vrefs = \"$&vref\""]
-    for offset in offsets:
-        lines += [f"let vset = $vrefs + ({offset:.6f})",
-                  "alter vctl dc = $&vset",
+             *lines, HELD_OPTIONS, ".options keepopinfo", ".control", "set num_threads=1"]
+
+    # Gain at 1 kHz and headroom from the AC analysis's own operating point
+    for tag, offset in ENDS:
+        lines += [f"alter vctl dc = {offset:.6f}",
                   "ac lin 1 1k 1k",
                   "let gdb = db(mag(v(voutp) - v(voutn)))",
-                  f"echo point {offset:.6f} $&gdb"]
-    for tag, offset in (("bottom", -SPAN_V), ("top", SPAN_V)):
-        lines += [f"let vset = $vrefs + ({offset:.6f})",
-                  "alter vctl dc = $&vset",
-                  "op",
-                  "let vg5 = v(xdut.xgen.xdiv.vg5)",
-                  "let vgs5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vgs]",
-                  "let vth5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]",
-                  "let vds5 = @m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]",
-                  "let head = v(avdd) - vg5",
+                  "set gdb = \"$&gdb\"",
+                  f"let vgs5 = {M5}[vgs]",
+                  f"let vth5 = {M5}[vth]",
+                  f"let vds5 = {M5}[vds]",
                   "let ratio = vds5 / (vgs5 - vth5)",
+                  "set ratio = \"$&ratio\"",
+                  "setplot previous",
+                  "let head = v(avdd) - v(xdut.xgen.xdiv.vg5)",
                   f"let m3 = min(v({CORE}.xa) - v({CORE}.ya), v({CORE}.xb) - v({CORE}.yb))",
                   f"let m4 = min(v({CORE}.s4a) - v({CORE}.xa), v({CORE}.s4b) - v({CORE}.xb))",
                   f"let sink = min(v({CORE}.ya), v({CORE}.yb))",
-                  f"echo {tag} $&head $&ratio $&m3 $&m4 $&sink $&v(xdut.vgen)"]
-    lines += [".endc", ".end", ""]
+                  f"echo {tag} $gdb $&head $ratio $&m3 $&m4 $&sink $&v(xdut.vgen)",
+                  "setplot const", "destroy all"]
+
+    # Gain at every control level from the held sweep
+    lines += ["save v(voutp) v(voutn)", held_transient(control_points),
+              "wrdata held.txt v(voutp) v(voutn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -53,14 +64,20 @@ def main():
     gtrim, otrim = code_of(figures, "gtrim"), code_of(figures, "otrim")
     print(f"calibration words: GTRIM {gtrim:05b}, OTRIM {otrim:05b}")
 
-    _, log = spice.run(ac_deck(gtrim, otrim), "sweep", folder)
-    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("point ")]
+    offsets = np.linspace(-SPAN_V, SPAN_V, POINTS)
+    control_points, input_points, samples = gain_staircase(offsets)
+    _, log = spice.run(sweep_deck(gtrim, otrim, control_points, input_points), "sweep", folder)
     ends = {line.split()[0]: [float(value) for value in line.split()[1:]]
             for line in log.splitlines() if line.split()[:1] in (["bottom"], ["top"])}
-    if len(rows) != POINTS or set(ends) != {"bottom", "top"}:
-        raise spice.SimulationError(f"the sweep printed {len(rows)} of {POINTS} points")
+    if set(ends) != {"bottom", "top"} or any(len(values) != 7 for values in ends.values()):
+        raise spice.SimulationError("the sweep did not print both ends of the span")
+    gain = held_gain(folder / "held.txt", samples)
+    check_ac(ends["bottom"][0], gain[0], "gainlin", "bottom")
+    check_ac(ends["top"][0], gain[-1], "gainlin", "top")
+    print(f"1 kHz gain at the ends: {ends['bottom'][0]:.3f} and {ends['top'][0]:.3f} dB, "
+          "the held sweep's within the check", flush=True)
     sweep = folder / "sweep.txt"
-    sweep.write_text("# control offset (V), gain (dB)\n" + "".join(f"{x} {g}\n" for x, g in rows))
+    sweep.write_text("# control offset (V), gain (dB)\n" + "".join(f"{x:.6f} {g:.6f}\n" for x, g in zip(offsets, gain)))
     result = dblin.measure(*dblin.read_sweep(sweep), span=(-SPAN_V, SPAN_V))
 
     print(f"range_db = {result.range_db:.3f}")
@@ -70,12 +87,12 @@ def main():
     print(f"slope_db_per_v = {result.slope_db_per_v:.2f}")
     print(f"gtrim_code = {gtrim}")
     print(f"otrim_code = {otrim}")
-    print(f"vg5_headroom_v = {ends['bottom'][0]:.4f}")
-    print(f"vds5_over_vov5 = {ends['top'][1]:.4f}")
-    print(f"vgen_bottom_mv = {ends['bottom'][5] * 1e3:.4f}")
-    print(f"m3_vsd_min_v = {min(ends['bottom'][2], ends['top'][2]):.4f}")
-    print(f"m4_vsd_min_v = {min(ends['bottom'][3], ends['top'][3]):.4f}")
-    print(f"sink_vds_min_v = {min(ends['bottom'][4], ends['top'][4]):.4f}")
+    print(f"vg5_headroom_v = {ends['bottom'][1]:.4f}")
+    print(f"vds5_over_vov5 = {ends['top'][2]:.4f}")
+    print(f"vgen_bottom_mv = {ends['bottom'][6] * 1e3:.4f}")
+    print(f"m3_vsd_min_v = {min(ends['bottom'][3], ends['top'][3]):.4f}")
+    print(f"m4_vsd_min_v = {min(ends['bottom'][4], ends['top'][4]):.4f}")
+    print(f"sink_vds_min_v = {min(ends['bottom'][5], ends['top'][5]):.4f}")
 
 
 if __name__ == "__main__":

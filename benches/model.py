@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import modelfit, spice  # noqa: E402
-from oroagc.testbench import SPAN_V, supplies  # noqa: E402
+from oroagc.testbench import (HELD_OPTIONS, HOLD_S, PROBE_V, SPAN_V, check_ac, gain_staircase,  # noqa: E402
+                              held_gain, held_transient, pwl, supplies)
 
 ROOT = spice.project_root()
 OSDI = ROOT / "build/oroagc.osdi"
@@ -23,19 +24,10 @@ STEP_V = 0.01
 CLAMP_SPAN_V = 0.3
 CLAMP_STEP_V = 0.015
 CONVERTER_LEVELS = 40
-PROBE_V = 0.5e-3
 TONE_HZ = 1e3
 OUTPUT_VPP = 0.1
 TONE_PERIODS = 4
 LOAD_F = 2e-12
-CHECK_DB = 0.01
-
-# Every sweep of the transistors is a transient through holds far longer than any
-# time constant of the circuit, so each sample is a DC point solved from the one
-# before. signoff runs ngspice in its hs mode, where every point of a .dc sweep
-# starts cold and takes an operating point of its own.
-HOLD_S = 1.0
-TRAN_OPTIONS = ".options method=gear trtol=1000"
 
 GEN = "xgen"
 FOLD_A = f"@m.{GEN}.xdiv.xfa.msky130_fd_pr__nfet_01v8[id]"
@@ -73,14 +65,6 @@ def figure(figures, name):
     return figures[name]
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
-
-
-def transient(points):
-    return f"tran {HOLD_S / 4:g} {points[-1][0]:g} 0 {HOLD_S / 2:g}"
-
-
 def sampled(path, count, samples):
     values, time = columns(path, count)
     try:
@@ -100,9 +84,9 @@ def generator_deck(points):
              "vtail tail 0 1.2",
              "xcmp avdd 0 isna isnb cal strobe gcmp comparator",
              "cw_vgen vgen 0 20f",
-             TRAN_OPTIONS, ".control", "set num_threads=1",
+             HELD_OPTIONS, ".control", "set num_threads=1",
              f"save v(vctl_src) v(vctl_zero) v({GEN}.vcp) v(vcref) v(vgen) {FOLD_A} {FOLD_B}",
-             transient(points),
+             held_transient(points),
              f"let control = v({GEN}.vcp) - v(vcref)",
              "let offset = v(vctl_src) - v(vctl_zero)",
              f"let current_a = {FOLD_A}", f"let current_b = {FOLD_B}",
@@ -121,9 +105,9 @@ def converter_deck(points):
              "vsense tail tail_core 0",
              "xgc 0 vinp vinn voutp voutn tail_core gaincore",
              "cloadp voutp 0 2p", "cloadn voutn 0 2p",
-             TRAN_OPTIONS, ".control", "set num_threads=1",
+             HELD_OPTIONS, ".control", "set num_threads=1",
              "save v(vgen_src) i(vsense)",
-             transient(points),
+             held_transient(points),
              "wrdata converter.txt v(vgen_src) i(vsense)",
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -159,12 +143,10 @@ def gain_core_deck(top_tail):
 
 
 def gain_sweep():
-    """Control levels about VCREF, each held twice, once at each sign of the input step."""
+    """Control levels about VCREF over the span, and the staircase that holds each twice."""
     count = int(round(2 * SPAN_V / STEP_V)) + 1
     control = np.linspace(-SPAN_V, SPAN_V, count)
-    control_points, samples = modelfit.staircase(np.repeat(control, 2), HOLD_S)
-    input_points, _ = modelfit.staircase(np.tile([-PROBE_V, PROBE_V], count), HOLD_S)
-    return control, control_points, input_points, samples
+    return (control, *gain_staircase(control))
 
 
 def gain_sources(control_points, input_points):
@@ -185,7 +167,7 @@ def gain_lines(control_points, record):
             "let ac_gain = db(mag(v(voutp) - v(voutn)))",
             "echo ac_bottom_db = $&ac_gain",
             "save v(voutp) v(voutn)",
-            transient(control_points),
+            held_transient(control_points),
             f"wrdata {record} v(voutp) v(voutn)"]
 
 
@@ -197,7 +179,7 @@ def transistor_deck(control_points, input_points):
              *gain_sources(control_points, input_points), *word_sources(),
              "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
              "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core",
-             TRAN_OPTIONS, ".control", "set num_threads=1",
+             HELD_OPTIONS, ".control", "set num_threads=1",
              *gain_lines(control_points, "transistor.txt"),
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -214,7 +196,7 @@ def model_lines(parameters):
 def model_deck(parameters, control_points, input_points):
     lines = ["* model bench: Verilog-A model", *spice.header_lines()[:1],
              *gain_sources(control_points, input_points), *model_lines(parameters),
-             TRAN_OPTIONS, ".control", f"pre_osdi {OSDI}", "set num_threads=1",
+             HELD_OPTIONS, ".control", f"pre_osdi {OSDI}", "set num_threads=1",
              *gain_lines(control_points, "model.txt"),
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -240,16 +222,6 @@ def tone_deck(parameters, amplitude):
     return "\n".join(lines)
 
 
-def gain_curve(path, samples):
-    """Gain in dB at each control level from the step of the differential input."""
-    outp, outn = sampled(path, 2, samples)
-    differential = outp - outn
-    gain = (differential[1::2] - differential[0::2]) / (2 * PROBE_V)
-    if np.any(gain <= 0):
-        raise spice.SimulationError(f"{path}: the gain is not positive at every control point")
-    return 20 * np.log10(gain)
-
-
 def gain_core_curve(*paths):
     """Tail current, gain and RL from the gain core's sweeps."""
     tails, gains, loads = [], [], []
@@ -262,14 +234,6 @@ def gain_core_curve(*paths):
         gains.append(((outp - outn)[half:] - (outp - outn)[:half]) / (2 * PROBE_V))
         loads.append(2 * common[:half] / tail[:half])
     return np.concatenate(tails), np.concatenate(gains), float(np.median(np.concatenate(loads)))
-
-
-def check_ac(figures, gain, view):
-    bottom = figure(figures, "ac_bottom_db")
-    if abs(bottom - gain[0]) > CHECK_DB:
-        raise spice.SimulationError(f"{view}: the 1 kHz gain at the bottom, {bottom:.4f} dB, is not the swept "
-                                    f"{gain[0]:.4f} dB within {CHECK_DB} dB")
-    return bottom
 
 
 def main():
@@ -323,12 +287,12 @@ def main():
     # Transistors and model over the same control sweep
     control, control_points, input_points, samples = gain_sweep()
     figures, _ = spice.run(transistor_deck(control_points, input_points), "transistor", folder)
-    gain_t = gain_curve(folder / "transistor.txt", samples)
-    ac_t = check_ac(figures, gain_t, "transistors")
+    gain_t = held_gain(folder / "transistor.txt", samples)
+    ac_t = check_ac(figure(figures, "ac_bottom_db"), gain_t[0], "transistors", "bottom")
 
     figures, _ = spice.run(model_deck(parameters, control_points, input_points), "model", folder)
-    gain_m = gain_curve(folder / "model.txt", samples)
-    ac_m = check_ac(figures, gain_m, "model")
+    gain_m = held_gain(folder / "model.txt", samples)
+    ac_m = check_ac(figure(figures, "ac_bottom_db"), gain_m[0], "model", "bottom")
     err_db, err_at = modelfit.largest_difference(control, gain_t, gain_m, (-SPAN_V, SPAN_V))
     modelfit.write_curves(folder / "curves.txt", control, gain_t, gain_m)
 

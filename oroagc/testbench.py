@@ -2,7 +2,9 @@
 
 import math
 
-from . import spice
+import numpy as np
+
+from . import modelfit, spice
 
 # Gain-control span about VCREF, fixed in the datasheet.
 SPAN_V = 0.15
@@ -25,6 +27,61 @@ RELEASE_US = 10.0
 # DONE rises on the eighth rising clock edge after release (7.5 us); the clock
 # stops after that edge, as the datasheet allows once DONE is high.
 CLOCK_CYCLES_AFTER_RELEASE = 8
+
+
+# Sweeps of many operating points are transients through holds far longer than
+# any time constant of the circuit, so each sample is a DC point solved from the
+# one before. signoff runs ngspice in its hs mode, where every point of a .dc
+# sweep and every AC analysis starts cold with gmin stepping of its own.
+HOLD_S = 1.0
+HELD_OPTIONS = ".options method=gear trtol=1000"
+# The gain at each control level is read from a step of the differential input
+# of twice this size, and checked against the 1 kHz AC gain at the span's ends.
+PROBE_V = 0.5e-3
+CHECK_DB = 0.01
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
+
+
+def held_transient(points):
+    return f"tran {HOLD_S / 4:g} {points[-1][0]:g} 0 {HOLD_S / 2:g}"
+
+
+def gain_staircase(offsets):
+    """Control and input PWL points that hold each control offset twice, once at each sign of the input step."""
+    offsets = np.asarray(offsets, dtype=float)
+    control_points, samples = modelfit.staircase(np.repeat(offsets, 2), HOLD_S)
+    input_points, _ = modelfit.staircase(np.tile([-PROBE_V, PROBE_V], len(offsets)), HOLD_S)
+    return control_points, input_points, samples
+
+
+def held_gain(path, samples):
+    """Gain in dB at each control level of a gain staircase, from its wrdata record of VOUTP and VOUTN."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected 4 finite ones")
+    try:
+        outp, outn = modelfit.pick_samples(data[:, 0], [data[:, 1], data[:, 3]], samples, 1e-6 * HOLD_S)
+    except modelfit.FitError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    differential = outp - outn
+    gain = (differential[1::2] - differential[0::2]) / (2 * PROBE_V)
+    if np.any(gain <= 0):
+        raise spice.SimulationError(f"{path}: the gain is not positive at every control level")
+    return 20 * np.log10(gain)
+
+
+def check_ac(ac_db, held_db, view, where):
+    """The 1 kHz AC gain must agree with the held step's gain at the same control."""
+    if abs(ac_db - held_db) > CHECK_DB:
+        raise spice.SimulationError(f"{view}: the 1 kHz gain at the {where}, {ac_db:.4f} dB, is not the swept "
+                                    f"{held_db:.4f} dB within {CHECK_DB} dB")
+    return ac_db
 
 
 def clock_pulses(release_us):
