@@ -8,67 +8,69 @@ vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 5u
 ribias avdd ibias 20meg
 
-* differential input on the 0.9 V common mode
+* differential input on the 0.9 V common mode, stepped by +-0.5 mV on VINP
+* within every control level: low for the first second, high for the second
 vcm cm 0 0.9
-vip vip_src cm dc 0 ac 0.5
-vin vin_src cm dc 0 ac -0.5
+vip vip_src cm pwl(0 -0.5m 0.25 -0.5m 1 -0.5m 1.25 0.5m 2 0.5m 2.25 -0.5m) r=0.25
+vin vin_src cm 0
 rip vip_src vinp 1k
 rin vin_src vinn 1k
 cloadp voutp 0 2p
 cloadn voutn 0 2p
 
-* control from a quiet source referred to AVSS, as a DAC would drive it
-vctl vctl_src 0 0.6
+* control from a quiet source referred to AVSS, as a DAC would drive it, in 37
+* levels from AVSS to AVDD, each held for 2 s after a 0.5 s ramp
+* The holds are far longer than any time constant of the circuit, so each
+* sample is a DC point reached from the one before. signoff runs ngspice in
+* its HSPICE mode, where every AC or DC point would start cold instead.
+bctl vctl_src 0 v = v(avdd) * max(0, floor(time / 2) - 1 + min(1, 2 * (time - 2 * floor(time / 2)))) / 36
 rctl vctl_src vctl 10k
 
 * words at mid code, calibration off
 vcal cal 0 0
 .include benches/core_midcode.inc
 
-* No KLU here: below the span at ss_cold it settled the operating point with
-* the gain core's tail node at 13 mV instead of 1.22 V (see the notes).
-* The AC analysis keeps its operating point for the AVDD current, so each
-* control value costs one operating point instead of two.
-.options keepopinfo
+.options method=gear trtol=1000
 
 .control
 set num_threads=1
-let steps = 36
+let levels = 37
+save v(vctl) v(voutp) v(voutn) i(vavdd)
+tran 0.5 74 0 1
+let out = v(voutp) - v(voutn)
+
+* gain from the input step and AVDD current at the end of each level's holds
+let index = 0
 let previous = -1000
 let falls = 0
 let idd_worst = 0
-let index = 0
-op
-let supply = v(avdd)
-set supply = "$&supply"
-setplot const
-destroy all
-
-* step the control from AVSS to AVDD in 36 steps
-while index <= steps
-  let vset = $supply * index / steps
-  set vset = "$&vset"
-  alter vctl dc = $vset
-  ac lin 1 1k 1k
-  let gdb = db(mag(v(voutp) - v(voutn)))
-  set gdb = "$&gdb"
-  setplot previous
-  let idd = -i(vavdd) * 1e6
-  set idd = "$&idd"
-  echo control $vset gain_db $gdb idd_ua $idd
-  setplot const
-  destroy all
-  if $idd > idd_worst
-    let idd_worst = $idd
+let found = 0
+while index < levels
+  let t_low = 2 * index + 1
+  let t_high = 2 * index + 2
+  meas tran out_low find out at=$&t_low
+  meas tran out_high find out at=$&t_high
+  meas tran control find v(vctl) at=$&t_high
+  meas tran idd_now find i(vavdd) at=$&t_high
+  let gain_db = db((out_high - out_low) / 1m)
+  let idd = -idd_now * 1e6
+  echo control $&control gain_db $&gain_db idd_ua $&idd
+  if idd > idd_worst
+    let idd_worst = idd
   end
-  if $gdb < previous - 0.05
+  if gain_db < previous - 0.05
     let falls = falls + 1
   end
-  let previous = $gdb
+  let previous = gain_db
+  let found = found + 1
   let index = index + 1
 end
-let monotonic = falls eq 0
-echo ctl_monotonic = $&monotonic
-echo ctl_idd_max_ua = $&idd_worst
+
+* print the figures only for a whole sweep
+if found = levels
+  let monotonic = falls eq 0
+  echo ctl_monotonic = $&monotonic
+  echo ctl_idd_max_ua = $&idd_worst
+end
 .endc
 .end

@@ -62,6 +62,12 @@ def broken_netlist(text, loop):
     return "\n".join(lines) + "\n", broken
 
 
+def referred_sources():
+    """The core's sources at mid code with the control referred to VCREF, so no operating point is spent finding it."""
+    return [("ectl vctl_zero 0 vcref 0 1\nvctl vctl_src vctl_zero dc 0" if line == "vctl vctl_src 0 0.45" else line)
+            for line in core_sources(16, 16)]
+
+
 def deck(loop, netlist):
     root = spice.project_root()
     header = os.environ.get("SIGNOFF_HEADER")
@@ -71,12 +77,10 @@ def deck(loop, netlist):
     lines = [f"* {loop.replace('_', ' ')} loop gain", f".include {header}", f".include {netlist}",
              f".include {root / 'circuits/expgen.sp'}",
              f".include {root / 'circuits/oroagc_core.sp'}",
-             *core_sources(16, 16),
-             ".control", "set num_threads=1",
-             "op", "let vzero = v(vcref)", "set zero = \"$&vzero\"", "setplot const"]
+             *referred_sources(),
+             ".control", "set num_threads=1"]
     for index, offset in enumerate(CONTROLS):
-        lines += [f"let vset = $zero + ({offset:.4f})",
-                  "alter vctl dc = $&vset",
+        lines += [f"alter vctl dc = {offset:.4f}",
                   "ac dec 40 1 1g",
                   f"let loop = -v(xdut.xgen.{instance}.{gate}) / v(xdut.xgen.{instance}.{gate}_break)",
                   "let gain_db = db(mag(loop))",

@@ -75,11 +75,16 @@ def main():
 
     try:
         result = figures(work)
+        final = work / STAGES / "6_report.json"
+        die_area = metric(final, "finish__design__die__area")
+        cell_area = metric(final, "finish__design__instance__area__stdcell")
     except (OSError, ValueError) as error:
         sys.exit(f"cannot read the flow's figures: {error}")
     print(f"violations = {result['violations']}")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    print(f"die_area_um2 = {die_area:.1f}")
+    print(f"cell_area_um2 = {cell_area:.1f}")
 
 
 if __name__ == "__main__":

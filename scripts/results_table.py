@@ -11,6 +11,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = {"schematic": "schematic", "layout": "extracted core", "model": "model"}
+# Rows whose figure is not a simulation of the netlist that signoff names
+OWN_VIEWS = {"model_agreement": "model against {schematic}",
+             "thd_model": "model",
+             "model_k_balance": "model fit to {schematic}",
+             "sar_bench": "RTL",
+             "sar_reset": "RTL and synthesised netlist",
+             "sar_route": "routed SAR",
+             "sar_setup": "routed SAR",
+             "sar_hold": "routed SAR",
+             "sar_area": "routed SAR"}
 
 
 def specs(config):
@@ -57,6 +67,9 @@ def main():
             corner = record["where"].split()[0]
             found[record["row"], corner].append(float(record["value"]))
             views[record["row"]].add(VIEWS.get(record["netlist"], record["netlist"]))
+    for name, view in OWN_VIEWS.items():
+        if name in views:
+            views[name] = {view.format(schematic=VIEWS["schematic"])}
 
     if args.characteristics:
         return characteristics(rows, found, views)

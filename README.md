@@ -113,11 +113,11 @@ In the whole-IP run above, the 51 calibration transients took 2573 s of run time
 | RST_N | input | Active-low reset. Calibration starts when it rises |
 | DONE | output | High once both trim words are frozen |
 
-Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past VCREF +-0.25 V the control is clamped and the gain stays at its end value. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
+Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past the span the gain goes on to its end value and stays there: at tt it is flat at 23.4 dB from about VCREF + 0.2 V up to AVDD and at -20.8 dB near AVSS, and it never falls as VCTL rises (ctlsweep bench). The clamp in expctl is soft and only limits the current that the control pin draws; the gain's ends come from the quad and the converter's limit. The datasheet (doc/datasheet.md) gives the characteristics, the plots and the calibration sequence. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
 
 ## Set-up and commands
 
-The project needs the sky130A PDK under $PDK_ROOT, ngspice 45 with vlnggen, Verilator, Python 3 with pip, and `signoff`, the sign-off command that the project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the sky130A PDK under $PDK_ROOT, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME (platform sky130hd), OpenVAF, Magic, netgen, KLayout with its Python module, Python 3 with pip, and `signoff`, the sign-off command that the project is judged by. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -135,9 +135,11 @@ make test    # the tests, then signoff run on signoff/expcore.toml and signoff/o
 | circuits/ | One SPICE subcircuit a leaf block (the generator in expctl, expcore and expdiv under expgen.sp), and oroagc_core.sp and oroagc.sp above them |
 | layout/ | The klayout.db script that draws expcore (`make gds`) |
 | rtl/ | The SAR and its d_cosim wrapper |
-| benches/ | ngspice decks and the command bench gainlin |
-| oroagc/ | Measurement code: the dB-linearity extractor and the tone fit |
+| model/ | The Verilog-A model of the gain path (`make model` builds build/oroagc.osdi with OpenVAF) |
+| flow/ | The SAR's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks and the command benches (gainlin, model, recovery, fvfloop, and the SAR's sar_tb, sar_reset and sar_flow) |
+| oroagc/ | Measurement code: the dB-linearity extractor, the tone fit, the model's fits and the shared testbench sources |
 | signoff/ | Both configurations (oroagc.toml, kind models, and expcore.toml, kind analog), the locked limits and the pending list |
-| tests/ | pytest tests, their cases and the planted faults |
+| tests/ | pytest tests, their cases, the SAR's SystemVerilog testbenches (tests/sar) and the planted faults |
 | scripts/ | Plots, the seeds and crossings records and the results table |
-| doc/ | The design review table, the design notes, the recorded attempts at open rows and the plots |
+| doc/ | The datasheet, the design review table, the design notes, the recorded attempts at open rows and the plots |
