@@ -13,13 +13,13 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every leaf is simulated from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). expctl and expdiv are not drawn yet. Nothing comes from the behavioural model, which is not built yet. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row that is not run, stands in signoff/pending with its reason.
+The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every analog leaf is simulated on transistors from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). The generator leaves expctl and expdiv are not drawn yet, so rows that the specification states with the generator extracted have only expcore extracted. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | gain_range | at least 30 dB | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
 | max_gain | at least 20 dB | 21.91 | 21.45 | 21.87 | schematic, expcore extracted |
-| db_linearity | at most 1.0 dB | 0.601 | 0.809 | 0.794 | schematic, expcore extracted |
+| db_linearity | at most 1.0 dB | 0.601 | 0.812 | 0.794 | schematic, expcore extracted |
 | range_40db | at least 40 dB (stretch) | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
 | imbalance_trimmed | -4 to 4 % | -1.982 to 0.8462 (16 seeds) | -1.743 to 0.6997 (16 seeds) | -3.122 to 0.8573 (16 seeds) | schematic, expcore extracted |
@@ -32,19 +32,19 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 | function | at least 30 dB | 35.2 | 37.14 | 31.06 | schematic, expcore extracted |
 | loop_stability | at least 60 deg | 65.52 | 76.72 | 80.62 | schematic, expcore extracted |
 | startup | at most 20 us | 12.66 | 16.09 | 9.678 | schematic, expcore extracted |
-| model_agreement | at most 0.5 dB | not run |  |  |  |
-| thd_model | at most -40 dBc (stretch) | not run |  |  |  |
-| sar_bench | at most 0 | not run |  |  |  |
-| sar_reset | at most 0 | not run |  |  |  |
-| sar_route | at most 0 | not run |  |  |  |
-| sar_setup | at least 0 ns | not run |  |  |  |
-| sar_hold | at least 0 ns | not run |  |  |  |
+| model_agreement | at most 0.5 dB | 0.1373 | 0.2114 | 0.2615 | model against schematic, expcore extracted |
+| thd_model | at most -40 dBc (stretch) | -78.47 | -76.52 | -79.94 | model |
+| sar_bench | at most 0 | 0 |  |  | RTL |
+| sar_reset | at most 0 | 0 |  |  | RTL and synthesised netlist |
+| sar_route | at most 0 | 0 |  |  | routed SAR |
+| sar_setup | at least 0 ns | 96.34 |  |  | routed SAR |
+| sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
 | control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
 | control_supply_current | at most 80 uA | 77.06 | 75.86 | 76.97 | schematic, expcore extracted |
 | mode_change | -0.3 to 0.3 % | 0.04363 | -0.007075 | 0.1634 | schematic, expcore extracted |
 | opamp_trimmed_offset | -62 to 62 uV | -43.31 to 33.19 (16 seeds) | -30.74 to 59.11 (16 seeds) | -86.26 to 8.96 (16 seeds) | schematic, expcore extracted |
-| follower_stability | at least 60 deg | 68.99 | 71.31 | 66.8 | schematic, expcore extracted |
-| shifter_margin | at least 60 deg | 85.88 | 94.86 | 76.61 | schematic, expcore extracted |
+| follower_stability | at least 60 deg | 69.01 | 71.29 | 66.82 | schematic, expcore extracted |
+| shifter_margin | at least 60 deg | 85.93 | 94.92 | 76.63 | schematic, expcore extracted |
 | return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
 | shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3596 | schematic, expcore extracted |
 | return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
@@ -54,6 +54,13 @@ The figures below come from one `signoff run signoff/oroagc.toml` and one `signo
 | recovery_time | at most 10 us | 27.07 | 33.3 | 21.09 | schematic, expcore extracted |
 | whole_gain_top | 20 to 30 dB | 22.12 | 21.67 | 21.86 | schematic, expcore extracted |
 | whole_gain_bottom | -25 to -5 dB | -13.08 | -15.46 | -9.198 | schematic, expcore extracted |
+| sar_area | printed (stretch) | 4900 |  |  | routed SAR |
+| noise_1k_top | printed (stretch) | 24.77 | 24.88 | 24.76 | schematic, expcore extracted |
+| noise_1k_bottom | printed (stretch) | 360.8 | 456.7 | 242.8 | schematic, expcore extracted |
+| noise_band_top | printed (stretch) | 2.079 | 2.081 | 2.097 | schematic, expcore extracted |
+| noise_band_bottom | printed (stretch) | 35.88 | 45.43 | 24.12 | schematic, expcore extracted |
+| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, expcore extracted |
+| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0115 | model fit to schematic, expcore extracted |
 
 The drawn core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, shifter inputs at an AVSS-referred zero):
 
@@ -62,41 +69,41 @@ The drawn core on its own, from its extracted layout (a 5-bit trim search on DC 
 | core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted core |
 | core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted core |
 
-The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,700 um2), and its planted layout fault fails LVS. The whole-IP planted fault (return_to_avss) moves the line error to 4.1 dB at tt, 5.1 dB at ss_cold and 4.6 dB at ff_hot, and fails db_linearity.
+The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,670 um2), and its planted layout fault fails LVS. The whole IP has three planted faults, each caught in the run above: return_to_avss (R's return loses its VGEN/2 term) fails db_linearity, trim_word_reversed (the trim word reaches the core LSB first) fails model_k_balance, and sar_one_decision_short (the search stops one decision short) fails sar_bench.
 
-VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step is 0.28, 0.41 and 0.16 dB of bottom gain. The gain reaches 0.5 dB of its final value 27.1 us after reset release at tt (33.3 us at ss_cold, 21.1 us at ff_hot, at the bottom of the span; recovery bench), against an aim of 10 us. Both are open (doc/attempts/recovery-time.md, doc/attempts/vgen-floor.md).
+The open rows are opamp_trimmed_offset (one die at ff_hot ends at -86 uV, beyond the +-1 mV of the trim), recovery_time (27 to 33 us against 10 us) and the stretch row range_40db, each with its attempts under doc/attempts. VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step moves the bottom gain by 0.28, 0.41 and 0.16 dB, against an aim of 0.25 dB.
 
-The op-amp's offset is read in operation, at zero control once the converter loop has settled. The stage reset opens after the precharge switch of the Miller capacitor, so its kick no longer biases the decisions, and a half-size tail unit moves by one segment between CAL and operation, so the binary search leaves the residual centred on zero. The row holds over 16 seeds at tt and ss_cold. At ff_hot one die (seed 15) has an offset beyond the ±1 mV of the trim and is left at -86 uV, so opamp_trimmed_offset is open (doc/attempts/opamp-trimmed-offset.md). The comparator's tail is a long device with 18 fF on each output, so it integrates its input for a few ns before it regenerates; with a minimum-length tail one die at ff_hot missed imbalance_trimmed (doc/notes/comparator-regeneration.md). The quad's followers, the level shifters and the return follower are each judged by their loop gain, opened inside the netlist that the bench simulates (fvfloop bench).
+![Gain against control](doc/gain_vs_control.png)
 
-![Gain against control at tt](doc/gain_vs_control.png)
-
-The gain plot is drawn by scripts/plot_gain.py from a gainlin sweep (`make plots`); the committed one is from the first cut and is not redrawn for this revision. The layout of the drawn core is below, drawn by scripts/plot_layout.py (`make layout-plot`).
-
-![expcore layout](doc/expcore_layout.png)
+The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners.
 
 ### Run time
 
-One `signoff run signoff/expcore.toml -j 8` and one `signoff run signoff/oroagc.toml -j 8` of this revision, on this machine with nothing else running, took 21.0 minutes of wall time and 117.9 CPU minutes in all (`/usr/bin/time` around each run), faults included. That is under the aim of 30 minutes of wall time but past the aim of 100 CPU minutes, which is listed as open (ci_cpu_time). The transients let ngspice choose its step between the clock and strobe edges up to 100 ns, stop the clock once DONE is high and solve with KLU; ctlsweep and fvfloop keep the default solver (doc/notes/ctlsweep-false-operating-point.md).
+One `signoff run signoff/expcore.toml` and one `signoff run signoff/oroagc.toml` of this revision, run one after the other on this machine with nothing else running, took 1.3 and 18.7 minutes of wall time, 20.0 minutes in all, and 9.1 and 120.3 CPU minutes (user and system from /usr/bin/time around each run, faults included), 129.5 CPU minutes in all. signoff runs eight simulations at a time on 8 cores, and each run is then about a third slower than alone, so the CPU time depends on the machine's load. That is under the aim of 30 minutes of wall time but past the aim of 100 CPU minutes, which is open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
 
-The CPU time of one run of each bench at tt, from `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, four benches at a time on 8 cores, and how many runs of it `signoff run` makes:
+Wall time of the runs of each bench in the whole-IP run above, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
 
-| Bench | CPU s at tt | Runs in `signoff run` |
-|---|---|---|
-| calibrate | 77.5 | 51 (the nominal die and 16 seeds at each corner) |
-| ctlsweep | 353.0 | 3 |
-| gainlin | 270.2 | 6 (3, and 3 more for the planted fault) |
-| recovery | 161.8 | 3 |
-| fvfloop | 155.6 | 3 |
-| whole | 81.8 | 3 |
-| startup | 39.9 | 3 |
-| follower | 33.6 | 3 |
-| loop | 19.9 | 3 |
-| psrr | 17.0 | 16 |
-| bandwidth | 11.3 | 3 |
-| trim (expcore) | 10.2 | 48 (16 seeds at each corner) |
-| modeshift | 9.9 | 3 |
+| Bench | Runs | Seconds in all | Seconds a run |
+|---|---|---|---|
+| calibrate | 51 | 3744 | 73.4 |
+| recovery | 3 | 658 | 219.4 |
+| fvfloop | 3 | 560 | 186.6 |
+| gainlin | 3 | 346 | 115.2 |
+| psrr | 16 | 327 | 20.4 |
+| whole | 3 | 285 | 94.9 |
+| follower | 3 | 131 | 43.8 |
+| model | 3 | 122 | 40.6 |
+| startup | 3 | 109 | 36.4 |
+| sar_flow | 1 | 92 | 92.0 |
+| noise | 3 | 83 | 27.6 |
+| loop | 3 | 79 | 26.3 |
+| bandwidth | 3 | 71 | 23.5 |
+| ctlsweep | 3 | 64 | 21.2 |
+| modeshift | 3 | 42 | 13.9 |
+| sar_tb | 1 | 18 | 18.3 |
+| sar_reset | 1 | 11 | 10.7 |
 
-In the whole-IP run above, the 51 calibration transients took 2573 s of run time summed over their runs (about 40 % of its CPU time), the three ctlsweep runs 1168 s and the three gainlin runs 624 s, with as much again for the planted fault's gainlin runs (each run's time from its folder's file times). Every point of the AC sweeps in ctlsweep and gainlin finds its operating point afresh through gmin stepping, which is where their time goes. `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time.
+The three planted faults took another 182 s of wall time (gainlin and the model bench at three corners, and sar_tb). gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from the revision before the held sweeps.
 
 ## Using the IP
 
@@ -122,8 +129,8 @@ The project needs the sky130A PDK under $PDK_ROOT, ngspice 45 with vlnggen, Veri
 On a fresh machine, two commands do all the set-up:
 
 ```
-make demo    # installs requirements.txt with pip, builds the SAR library, runs the whole circuit at tt
-make test    # the tests, then signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 21 minutes on 8 cores)
+make demo    # installs requirements.txt with pip, builds the SAR library, draws the generator core, runs the whole circuit at tt
+make test    # the tests, then the model and signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 20 minutes on 8 cores)
 ```
 
 `make demo` prints the gains at both ends of the span, the supply current, the calibration time, the trim words and the imbalance after trim.

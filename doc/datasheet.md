@@ -55,13 +55,61 @@ The specification's ranges also include the crossings of these (fast at 0 C and 
 
 ## Characteristics
 
-Min and max are taken over tt, ss_cold and ff_hot and, for the rows with a mismatch run, over its 16 seeds. Typ is tt (the nominal die, or the seeds' range where the row is judged on seeds). A row that the specification states at tt alone has one corner.
+The tables are made by scripts/results_table.py with --characteristics from the runs' values.csv. Min and max are taken over tt, ss_cold and ff_hot and, for the rows with a mismatch run, over its 16 seeds. Typ is tt (the nominal die, or the seeds' range where the row is judged on seeds). A row that the specification states at tt alone has one corner.
 
-CHARACTERISTICS
+| Row | Limit | Min | Typ | Max | Corners | View |
+|---|---|---|---|---|---|---|
+| gain_range | at least 30 dB | 31.06 | 34.98 | 36.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| max_gain | at least 20 dB | 21.45 | 21.91 | 21.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| db_linearity | at most 1.0 dB | 0.601 | 0.601 | 0.812 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| range_40db | at least 40 dB (stretch) | 31.06 | 34.98 | 36.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| imbalance_trimmed | -4 to 4 % | -3.122 | -1.982 to 0.8462 | 0.8573 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
+| imbalance_untrimmed | printed (stretch) | -6.084 | -5.763 to 3.122 | 3.3 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
+| psrr_1k | at least 40 dB | 83.48 | 83.48 to 120.9 | 120.9 | tt (16 seeds) | schematic, expcore extracted |
+| psrr_100k | at least 30 dB | 60.84 | 60.84 to 93.76 | 93.76 | tt (16 seeds) | schematic, expcore extracted |
+| bandwidth | at least 100 kHz | 451.7 | 505.7 | 592.4 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| supply_current | at most 80 uA | 67.01 | 67.01 | 67.01 | tt | schematic, expcore extracted |
+| function_typical | at least 30 dB | 35.2 | 35.2 | 35.2 | tt | schematic, expcore extracted |
+| function | at least 30 dB | 31.06 | 35.2 | 37.14 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| loop_stability | at least 60 deg | 65.52 | 65.52 | 80.62 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| startup | at most 20 us | 9.678 | 12.66 | 16.09 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| model_agreement | at most 0.5 dB | 0.1373 | 0.1373 | 0.2615 | tt, ss_cold, ff_hot | model against schematic, expcore extracted |
+| thd_model | at most -40 dBc (stretch) | -79.94 | -78.47 | -76.52 | tt, ss_cold, ff_hot | model |
+| sar_bench | at most 0 | 0 | 0 | 0 | tt | RTL |
+| sar_reset | at most 0 | 0 | 0 | 0 | tt | RTL and synthesised netlist |
+| sar_route | at most 0 | 0 | 0 | 0 | tt | routed SAR |
+| sar_setup | at least 0 ns | 96.34 | 96.34 | 96.34 | tt | routed SAR |
+| sar_hold | at least 0 ns | 0.123 | 0.123 | 0.123 | tt | routed SAR |
+| control_monotonic | at least 1 | 1 | 1 | 1 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| control_supply_current | at most 80 uA | 75.86 | 77.06 | 77.06 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| mode_change | -0.3 to 0.3 % | -0.007075 | 0.04363 | 0.1634 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -86.26 | -43.31 to 33.19 | 59.11 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
+| follower_stability | at least 60 deg | 66.82 | 69.01 | 71.29 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| shifter_margin | at least 60 deg | 76.63 | 85.93 | 94.92 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| return_margin | at least 60 deg | 67.33 | 67.49 | 68.52 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| shifter_stability | at most 1.0 dB | 0 | 0.06988 | 0.3596 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| return_stability | at most 0.8 | 0.3295 | 0.3421 | 0.348 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| m3_headroom | at least 0.25 V | 0.2959 | 0.3351 | 0.3595 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| m4_headroom | at least 0.18 V | 0.2817 | 0.3047 | 0.3124 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| sink_headroom | at least 0.33 V | 0.4018 | 0.5866 | 0.7879 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| recovery_time | at most 10 us | 21.09 | 27.07 | 33.3 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| whole_gain_top | 20 to 30 dB | 21.67 | 22.12 | 22.12 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| whole_gain_bottom | -25 to -5 dB | -15.46 | -13.08 | -9.198 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| sar_area | printed (stretch) | 4900 | 4900 | 4900 | tt | routed SAR |
+| noise_1k_top | printed (stretch) | 24.76 | 24.77 | 24.88 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| noise_1k_bottom | printed (stretch) | 242.8 | 360.8 | 456.7 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| noise_band_top | printed (stretch) | 2.079 | 2.079 | 2.097 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| noise_band_bottom | printed (stretch) | 24.12 | 35.88 | 45.43 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| bandwidth_bottom | printed (stretch) | 402.9 | 449.9 | 512.3 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| model_k_balance | -0.05 to 0.05 | -0.0009 | 0.0006 | 0.0115 | tt, ss_cold, ff_hot | model fit to schematic, expcore extracted |
 
 The drawn generator core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, both shifter inputs at an AVSS-referred zero):
 
-CORE_CHARACTERISTICS
+| Row | Limit | Min | Typ | Max | Corners | View |
+|---|---|---|---|---|---|---|
+| core_imbalance_trimmed | -4 to 4 % | -0.5783 | -0.5229 to -0.0023 | -0.0012 | tt, ss_cold, ff_hot (16 seeds) | extracted core |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 | -5.304 to 6.587 | 7.014 | tt, ss_cold, ff_hot (16 seeds) | extracted core |
 
 The gain range, line error and the widest range within 1 dB (the stretch row range_40db) come from a control sweep of 31 points over the span after a calibration transient. The gain at each control point is read from a step of +-0.5 mV on the input, held long enough to settle, and the bench checks it against an AC analysis at 1 kHz at both ends of the span (within 0.01 dB). The output pole lies near 500 kHz, so the two are the same gain.
 
@@ -69,7 +117,9 @@ The gain range, line error and the widest range within 1 dB (the stretch row ran
 
 ![Gain against control](gain_vs_control.png)
 
-GAIN_TEXT
+The gain rises by 34.98 dB over the span at tt, 36.91 dB at ss_cold and 31.06 dB at ff_hot, with a largest deviation from a straight line of 0.601, 0.812 and 0.794 dB and a slope of 120, 128 and 108 dB/V. The maximum gain, at the top of the span, is 21.91, 21.45 and 21.87 dB. The specification's law has k = 0.2. The model's fit of the generator's branch currents gives a realized k (kA and kB in the model's table) of about 0.40 at tt, 0.38 at ss_cold and 0.44 at ff_hot, because the quad works in moderate inversion, and the gain core's pair leaves weak inversion toward the top of the span, so the range is narrower than the law with k = 0.2 would give over the same span. The range held within 1 dB of a line (range_40db, a stretch row) is the whole span at every corner, and it is short of 40 dB.
+
+The plot shows the schematic view (expcore from its schematic), the extracted view (expcore extracted) and the model at each corner, from `make plot-gain`. The gain at the bottom of the span rests on VGEN of only 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one op-amp trim step (62 uV) moves the bottom gain by 0.28, 0.41 and 0.16 dB (vgen_floor under Open items).
 
 Past the span the gain keeps rising to its end value and then stays there as VCTL goes up to AVDD, and it never falls as VCTL rises (control_monotonic). The largest AVDD current with VCTL anywhere from AVSS to AVDD is listed as control_supply_current. The clamp in expctl is soft: its devices begin to conduct beyond the span, and the gain's own end comes from the quad, where one branch turns off.
 
@@ -77,19 +127,26 @@ Past the span the gain keeps rising to its end value and then stays there as VCT
 
 ![Gain against frequency](gain_vs_frequency.png)
 
-BANDWIDTH_TEXT
+The -3 dB bandwidth is 505.7 kHz at tt, 451.7 kHz at ss_cold and 592.4 kHz at ff_hot at the top of the span (bandwidth), and 449.9, 402.9 and 512.3 kHz at the bottom (bandwidth_bottom). It is set by the load resistors RL with the 2 pF load and the pair's own capacitance. The plot is from `make plot-response` (the bandwidth deck at tt, both words at mid code).
 
 ## Supply rejection
 
 ![PSRR against frequency](psrr_vs_frequency.png)
 
-PSRR_TEXT
+Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 83.5 dB or more at 1 kHz (psrr_1k) and 60.8 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, near 246 dB.
 
 ## Noise
 
 Noise is estimated from a small-signal .noise analysis (benches/noise.sp, `.options sparse`, both words at mid code), because ngspice has no periodic noise analysis and its devices make no noise in a transient. The estimate therefore leaves out the noise that the calibration clock and the comparator's strobe fold in. After calibration the clock may be stopped, and the comparator and the SAR are then idle, so in operation the estimate misses only what the frozen logic couples in. The poly resistors (res_high_po) make thermal noise in these models and no 1/f noise, so the 1/f noise comes from the MOS devices.
 
-NOISE_TABLE
+| Figure | Control | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Input-referred density at 1 kHz (noise_1k_top, noise_1k_bottom) | top of the span | 24.77 | 24.88 | 24.76 | nV/rtHz |
+| | bottom of the span | 360.8 | 456.7 | 242.8 | nV/rtHz |
+| Input-referred, 100 Hz to 10 kHz, rms (noise_band_top, noise_band_bottom) | top of the span | 2.079 | 2.081 | 2.097 | uV |
+| | bottom of the span | 35.88 | 45.43 | 24.12 | uV |
+
+At the bottom of the span the gain is -13.4 dB at tt with both words at mid code, so the output noise, referred back through that gain, gives about 15 times the input-referred noise of the top. An AGC uses the bottom of the span for loud inputs, where this matters least.
 
 ## Calibration
 
@@ -101,8 +158,8 @@ During reset CAL is high and both trim words are 10000. The hold switch ties the
 |---|---|---|
 | Reset release synchronised | 1st rising edge | 0.5 us |
 | Decisions on GTRIM and OTRIM, MSB first | 2nd to 6th rising edge | |
-| DONE high, CAL low, words frozen | 8th rising edge | CAL_TIME |
-| Gain within 0.5 dB of its final value at both span ends | | RECOVERY |
+| DONE high, CAL low, words frozen | 8th rising edge | 7.50 us at every corner (cal_time) |
+| Gain within 0.5 dB of its final value at both span ends | | 27.1 us at tt, 33.3 us at ss_cold, 21.1 us at ff_hot (recovery_time, open) |
 
 Hold RST_N low for 20 us after AVDD is up. CLK may stop once DONE is high. The gain needs more time than DONE to settle (recovery_time in the table), because the converter loop at the bottom of the span is slow, so an AGC should start its loop at that time, not at DONE.
 
@@ -110,7 +167,27 @@ Hold RST_N low for 20 us after AVDD is up. CLK may stop once DONE is high. The g
 
 model/oroagc.va is a Verilog-A model of the gain path, built with OpenVAF (`make model`, into build/oroagc.osdi). It models the control clamp, the quad's branch currents IQ (1 -+ u)^2 with their limits, both kIQ sources with separate k values, the triode divider with its delta term, the converter's tail current 2 VGEN / Rs with its limit, the gain core's tanh transfer and its output pole. The model bench fits its parameters at each corner to block simulations of the generator, the converter and the gain core, with both words at mid code, and compares the model with the whole core over the same control sweep. Its ports, equations and parameters are described in the design note on the model (Verilog-A model of the gain path).
 
-MODEL_TABLE
+The model's agreement with the transistors over the span and its fitted parameters, from the model bench of the same runs (the parameters are printed by the bench and read from its log):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest gain difference over the span, err_db (dB) | 0.1373 | 0.2114 | 0.2615 |
+| THD at 100 mVpp out, top of the span, thd_dbc (dBc) | -78.47 | -76.52 | -79.94 |
+| IQ (uA) | 2.0234 | 2.0817 | 1.9323 |
+| Vov (V) | 0.1783 | 0.1653 | 0.1972 |
+| kA | 0.4038 | 0.3764 | 0.4385 |
+| kB | 0.4045 | 0.3755 | 0.4500 |
+| kB - kA, model_k_balance | 0.0006 | -0.0009 | 0.0115 |
+| beta5 R (1/V) | 58.12 | 72.37 | 42.41 |
+| delta (mV) | 16.23 | 19.65 | 10.96 |
+| Rs (kOhm) | 34.39 | 38.52 | 30.24 |
+| Tail current limit (uA) | 12.10 | 11.42 | 12.16 |
+| RL (kOhm) | 160.2 | 178.1 | 141.4 |
+| n at zero tail, and its square-root and linear terms | 1.416, 0.371, -0.052 | 1.405, 0.472, -0.074 | 1.442, 0.241, -0.030 |
+| Cout (fF) | 245.5 | 248.9 | 247.4 |
+| VCREF (V) | 0.4472 | 0.4948 | 0.3950 |
+
+The divider's parameters take up what the square law misses in the quad, so R and beta5 are effective values, not the drawn ones. The slope factor n of the gain core is fitted with terms in the square root and in the tail current, because the pair moves from weak toward moderate inversion over the span.
 
 The model's THD comes from the tanh of its gain core alone, so it stands for no distortion of the transistors beyond that. The transistors' own output limits are the next item of work (Output limits, below).
 
@@ -127,16 +204,49 @@ The gain is set by starving the tail current, so the output's full scale falls w
 
 ## Area
 
-AREA_TEXT
+The drawn generator core expcore is 331 x 407 um, 134,670 um2 (expcore.area_um2 of `signoff run signoff/expcore.toml`). The routed SAR's die is 70 x 70 um, 4,900 um2 (sar_area), with 1,244 um2 of cells. The other blocks are not drawn. `make area` (scripts/area_estimate.py) estimates them from their device areas (MOS W x L x m, resistors and MIM capacitors W x L), with the drawn core's ratio of 7.5 between drawn area and device area:
+
+| Block | Device area (um2) | Estimated drawn area (um2) |
+|---|---|---|
+| bias | 442 | 3,315 |
+| expctl | 803 | 6,019 |
+| expdiv | 3,675 | 27,560 |
+| opamp | 6,954 | 52,154 |
+| vtoi | 327 | 2,454 |
+| gaincore | 2,584 | 19,380 |
+| comparator | 1,311 | 9,834 |
+
+With the drawn core and the SAR's die, the IP comes to about 260,000 um2, of which 120,700 um2 is the estimate for the blocks that are not drawn. These are estimates, not layouts: wiring between the blocks and the guard rings around them are not counted.
 
 ## Logic
 
 The SAR (rtl/sar.sv) is synthesisable SystemVerilog. It passes a self-checking Verilator bench around a model of the trim loop, an Icarus reset test with X on every input during reset (on the RTL and on the flow's synthesised netlist), and the stock OpenROAD flow on sky130_fd_sc_hd at slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) timing corners with a 5 % derate.
 
-LOGIC_TABLE
+| Check | Figure | Limit |
+|---|---|---|
+| Self-checking bench, failed checks (sar_bench) | 0 | 0 |
+| Reset test, unknown output bits (sar_reset) | 0 | 0 |
+| Routed block, DRC and routing violations (sar_route) | 0 | 0 |
+| Worst setup slack over both corners (sar_setup) | 96.34 ns | at least 0 |
+| Worst hold slack over both corners (sar_hold) | 0.123 ns | at least 0 |
+
+STROBE, a clock gated in logic, is constrained as a generated clock on its port, and the comparators' outputs are timed against it.
 
 ## Open items
 
 Every row that is not met and every part of the specification that is not built stands in signoff/pending with its reason:
 
-OPEN_ITEMS
+| Item | Reason |
+|---|---|
+| oroagc:spec:opamp_trimmed_offset | -86.3 uV on ff_hot seed 15 against +-62 uV, read in operation at zero control 16 us after DONE; that die ends at OTRIM 11111, its offset beyond the +-1 mV of the trim, so no decision can mend it; the other 15 dice at ff_hot lie between -54.7 and 9.0 uV, and tt (-43.3 to 33.2) and ss_cold (-30.7 to 59.1) are met; three attempts are recorded in doc/attempts/opamp-trimmed-offset.md |
+| oroagc:spec:recovery_time | 33.3 us at ss_cold (27.1 at tt, 21.1 at ff_hot) against 10 us; the converter loop crosses unity near 25 kHz at the bottom of the span and the control-side shifter settles at about 120 kHz after CAL falls; three attempts are recorded in doc/attempts/recovery-time.md |
+| expdiv_layout | expdiv (branch steering, fold mirrors, R, M5, the divider and the return follower) is not drawn; it and expctl are simulated from their schematics with junction areas, and the rows that the specification states with the generator extracted have only expcore extracted |
+| vgen_floor | one 62 uV op-amp trim step moves the bottom gain by 0.28 dB at tt and 0.41 dB at ss_cold (0.16 at ff_hot) against 0.25 dB; VGEN at the bottom is 1.9, 1.3 and 3.4 mV, held down by M5's triode edge at the top of the span; four attempts are recorded in doc/attempts/vgen-floor.md |
+| core_wire_loads | the estimated wire loads of oroagc_core stay on the nets between blocks (VGEN, VSRC, OPOUT, TAIL, the outputs, ISNA, ISNB, VCREF, VBN, VBP); expcore's own nets are extracted |
+| range_40db | stretch row, not met: 31.1 dB at ff_hot (35.0 at tt, 36.9 at ss_cold) against 40 dB; printed, gates nothing |
+| gainlin_seeds | make seeds (doc/seeds.md): 1 of 16 seeds at tt misses the line error, 1.18 dB on seed 13; range and maximum gain hold on every seed |
+| crossing_ff_cold | make crossings (doc/crossings.md): db_linearity 1.50 dB at ff, 1.9 V, 0 C; at the top of the span VGEN is 192 mV and the converter reaches its current limit (VSRC 176 mV, op-amp output at AVDD), so the top gain compresses; the tail follows 1/(beta5 R Rs) and the fast, low-resistor crossings reach the limit; not mended and not yet a row |
+| crossing_ss_hot | make crossings: m3_headroom 0.219 V against 0.25 V at ss, 1.7 V, 70 C; not mended and not yet a row |
+| crossing_ss_rc_low | make crossings: the loop bench finds no unity crossing at the top of the span at ss_rc_low, ff_cold and ff_hot_lv, where VGEN is 181 to 192 mV and the converter sits at its current limit or the op-amp output within 25 mV of AVDD, so the loop has no gain there; the bottom of the span has 88 degrees at all three; not mended |
+| ci_cpu_time | one signoff run of each configuration of this revision took 20.0 minutes of wall time and 129.5 CPU minutes in all on 8 cores (/usr/bin/time, eight simulations at a time), against the aim of 100; the 51 calibration transients take about half of it; held-step sweeps cut gainlin, ctlsweep and the core's trim search, and the model, logic and noise benches added about 8 CPU minutes; seven attempts are recorded in doc/attempts/ci-cpu-time.md |
+| output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |

@@ -1,0 +1,17 @@
+# CPU time of the whole sign-off
+
+The whole sign-off (`signoff run` on signoff/expcore.toml and on signoff/oroagc.toml, faults included) is aimed at 30 minutes of wall time on 8 cores and 100 CPU minutes in all, so that it also lands on a machine with 2 cores. The wall time is met. The CPU aim is not. The calibration transients are the largest part: 51 of them (the nominal die and 16 mismatch seeds at each corner, which the locked rows ask for), each about 45 CPU s alone and about 60 CPU s with eight runs sharing the machine.
+
+| Attempt | Change | CPU minutes, both configurations | Kept |
+|---|---|---|---|
+| 1 | Variable time step between the clock and strobe edges with a 100 ns limit, the clock stopped after DONE, KLU in the transients | about 160 to 118 | yes |
+| 2 | Source stepping for the operating points of the AC sweeps (`noopiter gminsteps=0`) | gainlin at ss_cold settled 8 of 31 points on false operating points and read 1.14 dB of line error (see the note on source stepping) | no |
+| 3 | ctlsweep reads the AVDD current from its AC analysis's own operating point | ctlsweep at tt from 397 to 199 CPU s | replaced by attempt 4 |
+| 4 | gainlin, ctlsweep and the core's trim search sweep through held steps of one transient instead of cold operating points; fvfloop and the bandwidth deck drop operating points of their own; the recovery record ends 60 us after release | CPU_ROW_4 | yes |
+| 5 | The calibration transients' step limit raised from 100 ns to 200 ns | no saving (60.4 against 59.1 s a run at tt with four runs sharing the machine), the words unchanged on 17 dice at tt | no |
+| 6 | The calibration transients with the XSPICE truncation tolerance at 7 and at 2 instead of the forced 1 (`set xtrtol`) | a third less time at 7, but OTRIM moved by one code on 1 of 17 dice at tt at 7, and on 3 of 51 dice at 2, so the decisions rest on the tolerance | no |
+| 7 | Reset released 3 us after the operating point instead of 10 us | GTRIM moved on 1 and OTRIM on 2 of 51 dice, and the untrimmed imbalance by up to 0.49 %, because the core has not settled from the operating point by then | no |
+
+Attempts 1 and 3 to 7 are from `signoff sim` runs of the benches named, compared die by die with the last `signoff run` of the configuration, and the totals from /usr/bin/time around `signoff run` on this machine (8 cores). The new benches of the model and the logic (model, sar_tb, sar_reset, sar_flow, noise and their faults) came in with attempt 4 and add about 8 CPU minutes.
+
+Meeting 100 CPU minutes needs a calibration transient that is about a third cheaper with the same decisions, for example a coarser model of the comparator's and op-amp's decision while the rest of the circuit is resolved as now, or fewer timepoints during the clock edges with a tolerance shown to keep every word. Neither is built.
