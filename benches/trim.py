@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import modelfit, spice  # noqa: E402
-from oroagc.testbench import HELD_OPTIONS, HOLD_S, SOLVER_OPTIONS, held_transient, pwl  # noqa: E402
+from oroagc.testbench import HELD_OPTIONS, HOLD_S, SOLVER_OPTIONS, held_samples, held_transient, pwl  # noqa: E402
 
 BITS = 5
 MID_CODE = 1 << (BITS - 1)
@@ -60,16 +60,7 @@ def deck(points):
 
 def read_currents(path, samples):
     """DA and DB currents at the end of each hold, indexed by code."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected 4 finite ones")
-    try:
-        sampled = modelfit.pick_samples(data[:, 0], [data[:, 1], data[:, 3]], samples, 1e-6 * HOLD_S)
-    except modelfit.FitError as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
+    sampled = held_samples(path, samples)
     currents = [np.empty(1 << BITS) for _ in sampled]
     for current, values in zip(currents, sampled):
         current[SEQUENCE] = values

@@ -57,8 +57,8 @@ def gain_staircase(offsets):
     return control_points, input_points, samples
 
 
-def held_gain(path, samples):
-    """Gain in dB at each control level of a gain staircase, from its wrdata record of VOUTP and VOUTN."""
+def held_samples(path, samples):
+    """The two vectors of a held transient's wrdata record at the end of each hold."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -66,9 +66,14 @@ def held_gain(path, samples):
     if data.shape[1] != 4 or not np.all(np.isfinite(data)):
         raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected 4 finite ones")
     try:
-        outp, outn = modelfit.pick_samples(data[:, 0], [data[:, 1], data[:, 3]], samples, 1e-6 * HOLD_S)
+        return modelfit.pick_samples(data[:, 0], [data[:, 1], data[:, 3]], samples, 1e-6 * HOLD_S)
     except modelfit.FitError as error:
         raise spice.SimulationError(f"{path}: {error}") from None
+
+
+def held_gain(path, samples):
+    """Gain in dB at each control level of a gain staircase, from its wrdata record of VOUTP and VOUTN."""
+    outp, outn = held_samples(path, samples)
     differential = outp - outn
     gain = (differential[1::2] - differential[0::2]) / (2 * PROBE_V)
     if np.any(gain <= 0):
