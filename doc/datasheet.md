@@ -119,9 +119,9 @@ The gain range, line error and the widest range within 1 dB (the stretch row ran
 
 The gain rises by 34.98 dB over the span at tt, 36.91 dB at ss_cold and 31.06 dB at ff_hot, with a largest deviation from a straight line of 0.601, 0.812 and 0.794 dB and a slope of 120, 128 and 108 dB/V. The maximum gain, at the top of the span, is 21.91, 21.45 and 21.87 dB. The specification's law has k = 0.2. The model's fit of the generator's branch currents gives a realized k (kA and kB in the model's table) of about 0.40 at tt, 0.38 at ss_cold and 0.44 at ff_hot, because the quad works in moderate inversion, and the gain core's pair leaves weak inversion toward the top of the span, so the range is narrower than the law with k = 0.2 would give over the same span. The range held within 1 dB of a line (range_40db, a stretch row) is the whole span at every corner, and it is short of 40 dB.
 
-The plot shows the schematic view (expcore from its schematic), the extracted view (expcore extracted) and the model at each corner, from `make plot-gain`. The gain at the bottom of the span rests on VGEN of only 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one op-amp trim step (62 uV) moves the bottom gain by 0.28, 0.41 and 0.16 dB (vgen_floor under Open items).
+The plot shows the schematic view (expcore from its schematic), the extracted view (expcore extracted) and the model at each corner, from `make plot-gain`. The transistor curves are after calibration, and the model's is fitted with both words at mid code. The gain at the bottom of the span rests on VGEN of only 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one op-amp trim step (62 uV) moves the bottom gain by 0.28, 0.41 and 0.16 dB (vgen_floor under Open items).
 
-Past the span the gain keeps rising to its end value and then stays there as VCTL goes up to AVDD, and it never falls as VCTL rises (control_monotonic). The largest AVDD current with VCTL anywhere from AVSS to AVDD is listed as control_supply_current. The clamp in expctl is soft: its devices begin to conduct beyond the span, and the gain's own end comes from the quad, where one branch turns off.
+Past the span the gain keeps rising to its end value and then stays there as VCTL goes up to AVDD, and it never falls as VCTL rises (control_monotonic). The largest AVDD current with VCTL anywhere from AVSS to AVDD is listed as control_supply_current. At tt the gain reaches its end value, 23.4 dB, about 0.2 V above VCREF, and stays there up to AVDD (ctlsweep). The clamp in expctl is soft: the control that reaches the quad is 0.29 V from VCREF when VCTL is 0.30 V from it (model bench at tt), so the clamp mainly limits the current that the control pin draws.
 
 ## Frequency response
 
@@ -154,10 +154,11 @@ At the bottom of the span the gain is -13.4 dB at tt with both words at mid code
 
 During reset CAL is high and both trim words are 10000. The hold switch ties the control side of the quad to VCREF, the two branch currents flow into the comparator's sense resistors, and the op-amp's inputs are shorted together with its output driving a detector (OCMP). After RST_N rises the SAR spends one clock cycle on each bit, from the MSB, for both words at once. It updates the words on the rising edge of CLK, raises STROBE for the low half of the cycle, and reads GCMP and OCMP on the next rising edge. After the fifth decision it holds one cycle, DONE rises, CAL falls, and the words stay frozen until the next reset.
 
-| Event | Clock edge after RST_N rises | Time |
+| Event | Clock edge after RST_N rises | Time after RST_N rises |
 |---|---|---|
-| Reset release synchronised | 1st rising edge | 0.5 us |
-| Decisions on GTRIM and OTRIM, MSB first | 2nd to 6th rising edge | |
+| Reset release synchronised | 1st rising edge | |
+| Search started, STROBE in each low half cycle from here | 2nd rising edge | |
+| Decisions on GTRIM and OTRIM, MSB first | 3rd to 7th rising edge | |
 | DONE high, CAL low, words frozen | 8th rising edge | 7.50 us at every corner (cal_time) |
 | Gain within 0.5 dB of its final value at both span ends | | 27.1 us at tt, 33.3 us at ss_cold, 21.1 us at ff_hot (recovery_time, open) |
 
@@ -200,7 +201,7 @@ nagc avdd 0 vinp vinn voutp voutn vctl vcref agc
 
 ## Output limits
 
-The gain is set by starving the tail current, so the output's full scale falls with the gain while the pair's input range does not grow. At the bottom of the span each output can move only by the tail current times RL, about 17 mV at tt, so 100 mVpp of differential output is only available over the upper part of the span. The pair's own offset reaches the output multiplied by the gain, and the output common mode rises with the gain from near AVSS to about 0.8 V. These limits are not yet measured as rows, and they are listed under Open items.
+The gain is set by starving the tail current, so the output's full scale falls with the gain while the pair's input range does not grow. The output common mode is half the tail current times RL: 8.8 mV at the bottom of the span and 0.737 V at the top at tt, 6.1 mV and 0.655 V at ss_cold, and 15.9 mV and 0.859 V at ff_hot (recovery bench, final_common_bottom_v and final_common_top_v, with the calibrated words). At the bottom each output can therefore move by only about 18 mV, so 100 mVpp of differential output is only available over the upper part of the span. The pair's own offset reaches the output multiplied by the gain, and a detector or ADC that follows must accept the common mode's whole range. These limits are not yet measured as rows, and they are listed under Open items.
 
 ## Area
 
@@ -231,6 +232,62 @@ The SAR (rtl/sar.sv) is synthesisable SystemVerilog. It passes a self-checking V
 | Worst hold slack over both corners (sar_hold) | 0.123 ns | at least 0 |
 
 STROBE, a clock gated in logic, is constrained as a generated clock on its port, and the comparators' outputs are timed against it.
+
+## Figures at each corner
+
+Every row of the specification and of the project, with its figure at each corner that it names, from the same runs (scripts/results_table.py without --characteristics). The README carries the same table.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| gain_range | at least 30 dB | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
+| max_gain | at least 20 dB | 21.91 | 21.45 | 21.87 | schematic, expcore extracted |
+| db_linearity | at most 1.0 dB | 0.601 | 0.812 | 0.794 | schematic, expcore extracted |
+| range_40db | at least 40 dB (stretch) | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
+| imbalance_trimmed | -4 to 4 % | -1.982 to 0.8462 (16 seeds) | -1.743 to 0.6997 (16 seeds) | -3.122 to 0.8573 (16 seeds) | schematic, expcore extracted |
+| imbalance_untrimmed | printed (stretch) | -5.763 to 3.122 (16 seeds) | -6.084 to 3.3 (16 seeds) | -5.301 to 2.875 (16 seeds) | schematic, expcore extracted |
+| psrr_1k | at least 40 dB | 83.48 to 120.9 (16 seeds) |  |  | schematic, expcore extracted |
+| psrr_100k | at least 30 dB | 60.84 to 93.76 (16 seeds) |  |  | schematic, expcore extracted |
+| bandwidth | at least 100 kHz | 505.7 | 451.7 | 592.4 | schematic, expcore extracted |
+| supply_current | at most 80 uA | 67.01 |  |  | schematic, expcore extracted |
+| function_typical | at least 30 dB | 35.2 |  |  | schematic, expcore extracted |
+| function | at least 30 dB | 35.2 | 37.14 | 31.06 | schematic, expcore extracted |
+| loop_stability | at least 60 deg | 65.52 | 76.72 | 80.62 | schematic, expcore extracted |
+| startup | at most 20 us | 12.66 | 16.09 | 9.678 | schematic, expcore extracted |
+| model_agreement | at most 0.5 dB | 0.1373 | 0.2114 | 0.2615 | model against schematic, expcore extracted |
+| thd_model | at most -40 dBc (stretch) | -78.47 | -76.52 | -79.94 | model |
+| sar_bench | at most 0 | 0 |  |  | RTL |
+| sar_reset | at most 0 | 0 |  |  | RTL and synthesised netlist |
+| sar_route | at most 0 | 0 |  |  | routed SAR |
+| sar_setup | at least 0 ns | 96.34 |  |  | routed SAR |
+| sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
+| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
+| control_supply_current | at most 80 uA | 77.06 | 75.86 | 76.97 | schematic, expcore extracted |
+| mode_change | -0.3 to 0.3 % | 0.04363 | -0.007075 | 0.1634 | schematic, expcore extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -43.31 to 33.19 (16 seeds) | -30.74 to 59.11 (16 seeds) | -86.26 to 8.96 (16 seeds) | schematic, expcore extracted |
+| follower_stability | at least 60 deg | 69.01 | 71.29 | 66.82 | schematic, expcore extracted |
+| shifter_margin | at least 60 deg | 85.93 | 94.92 | 76.63 | schematic, expcore extracted |
+| return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
+| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3596 | schematic, expcore extracted |
+| return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
+| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
+| m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
+| sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
+| recovery_time | at most 10 us | 27.07 | 33.3 | 21.09 | schematic, expcore extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 21.67 | 21.86 | schematic, expcore extracted |
+| whole_gain_bottom | -25 to -5 dB | -13.08 | -15.46 | -9.198 | schematic, expcore extracted |
+| sar_area | printed (stretch) | 4900 |  |  | routed SAR |
+| noise_1k_top | printed (stretch) | 24.77 | 24.88 | 24.76 | schematic, expcore extracted |
+| noise_1k_bottom | printed (stretch) | 360.8 | 456.7 | 242.8 | schematic, expcore extracted |
+| noise_band_top | printed (stretch) | 2.079 | 2.081 | 2.097 | schematic, expcore extracted |
+| noise_band_bottom | printed (stretch) | 35.88 | 45.43 | 24.12 | schematic, expcore extracted |
+| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, expcore extracted |
+| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0115 | model fit to schematic, expcore extracted |
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted core |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted core |
 
 ## Open items
 
