@@ -62,12 +62,6 @@ def broken_netlist(text, loop):
     return "\n".join(lines) + "\n", broken
 
 
-def referred_sources():
-    """The core's sources at mid code with the control referred to VCREF, so no operating point is spent finding it."""
-    return [("ectl vctl_zero 0 vcref 0 1\nvctl vctl_src vctl_zero dc 0" if line == "vctl vctl_src 0 0.45" else line)
-            for line in core_sources(16, 16)]
-
-
 def deck(loop, netlist):
     root = spice.project_root()
     header = os.environ.get("SIGNOFF_HEADER")
@@ -77,7 +71,7 @@ def deck(loop, netlist):
     lines = [f"* {loop.replace('_', ' ')} loop gain", f".include {header}", f".include {netlist}",
              f".include {root / 'circuits/expgen.sp'}",
              f".include {root / 'circuits/oroagc_core.sp'}",
-             *referred_sources(),
+             *core_sources(16, 16, control_offset=0.0),
              ".control", "set num_threads=1"]
     for index, offset in enumerate(CONTROLS):
         lines += [f"alter vctl dc = {offset:.4f}",

@@ -22,9 +22,9 @@ ENDS = (("bottom", -SPAN_V), ("top", SPAN_V))
 def sweep_deck(gtrim, otrim, control_points, input_points):
     """oroagc_core with the found words: the 1 kHz gain and headroom at both ends, then the held sweep."""
     lines = []
-    for line in core_sources(gtrim, otrim):
-        if line == "vctl vctl_src 0 0.45":
-            line = f"ectl vctl_zero 0 vcref 0 1\nvctl vctl_src vctl_zero dc {-SPAN_V:.6f} {pwl(control_points)}"
+    for line in core_sources(gtrim, otrim, control_offset=-SPAN_V):
+        if line.startswith("vctl "):
+            line = f"{line} {pwl(control_points)}"
         elif line.startswith("vip "):
             line = f"{line} {pwl(input_points)}"
         lines.append(line)

@@ -130,9 +130,9 @@ def supplies(control_offset=None):
             "cloadn voutn 0 2p"]
 
 
-def core_sources(gtrim, otrim):
-    """oroagc_core with its words and CAL from logic-level sources."""
-    lines = supplies()
+def core_sources(gtrim, otrim, control_offset=None):
+    """oroagc_core with its words and CAL from logic-level sources, and the control as supplies() sets it."""
+    lines = supplies(control_offset)
     for word, code in (("gtrim", gtrim), ("otrim", otrim)):
         for bit in range(WORD_BITS):
             level = "{dvdd}" if code >> bit & 1 else "0"
