@@ -7,7 +7,7 @@ The whole sign-off (`signoff run` on signoff/expcore.toml and on signoff/oroagc.
 | 1 | Variable time step between the clock and strobe edges with a 100 ns limit, the clock stopped after DONE, KLU in the transients | about 160 to 118 | yes |
 | 2 | Source stepping for the operating points of the AC sweeps (`noopiter gminsteps=0`) | gainlin at ss_cold settled 8 of 31 points on false operating points and read 1.14 dB of line error (see the note on source stepping) | no |
 | 3 | ctlsweep reads the AVDD current from its AC analysis's own operating point | ctlsweep at tt from 397 to 199 CPU s | replaced by attempt 4 |
-| 4 | gainlin, ctlsweep and the core's trim search sweep through held steps of one transient instead of cold operating points; fvfloop and the bandwidth deck drop operating points of their own; the recovery record ends 60 us after release | CPU_ROW_4 | yes |
+| 4 | gainlin, ctlsweep and the core's trim search sweep through held steps of one transient instead of cold operating points; fvfloop and the bandwidth deck drop operating points of their own; the recovery record ends 60 us after release | 121.1 with the new benches and ctlsweep still on AC points, then 129.5 with all of this attempt, in two runs with eight simulations sharing the machine; per run, ctlsweep fell from 214 to 21 s, the trim search from about 14 to 13 s and gainlin from 197 to 114 s alone, while the calibration transients rose from 63 to 73 s a run between the two runs with nothing else changed | yes |
 | 5 | The calibration transients' step limit raised from 100 ns to 200 ns | no saving (60.4 against 59.1 s a run at tt with four runs sharing the machine), the words unchanged on 17 dice at tt | no |
 | 6 | The calibration transients with the XSPICE truncation tolerance at 7 and at 2 instead of the forced 1 (`set xtrtol`) | a third less time at 7, but OTRIM moved by one code on 1 of 17 dice at tt at 7, and on 3 of 51 dice at 2, so the decisions rest on the tolerance | no |
 | 7 | Reset released 3 us after the operating point instead of 10 us | GTRIM moved on 1 and OTRIM on 2 of 51 dice, and the untrimmed imbalance by up to 0.49 %, because the core has not settled from the operating point by then | no |
