@@ -307,3 +307,4 @@ Every row that is not met and every part of the specification that is not built 
 | crossing_ss_rc_low | make crossings: the loop bench finds no unity crossing at the top of the span at ss_rc_low, ff_cold and ff_hot_lv, where VGEN is 181 to 192 mV and the converter sits at its current limit or the op-amp output within 25 mV of AVDD, so the loop has no gain there; the bottom of the span has 88 degrees at all three; not mended |
 | ci_cpu_time | one signoff run of each configuration of this revision took 20.0 minutes of wall time and 129.5 CPU minutes in all on 8 cores (/usr/bin/time, eight simulations at a time), against the aim of 100; the 51 calibration transients take about half of it; held-step sweeps cut gainlin, ctlsweep and the core's trim search, and the model, logic and noise benches added about 8 CPU minutes; seven attempts are recorded in doc/attempts/ci-cpu-time.md |
 | output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |
+| strobe_gating_check | STROBE is a clock gated in logic (searching and not CLK); OpenSTA infers no clock-gating check on that gate, so the flow's slacks do not cover it; one routed run, read by hand, had the enable settle about 0.5 ns before the clock edge at the fast corner; no row checks it |
