@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every analog leaf is simulated on transistors from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). The generator leaves expctl and expdiv are not drawn yet, so rows that the specification states with the generator extracted have only expcore extracted. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every analog leaf is simulated on transistors from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). The generator leaves expctl and expdiv are not drawn yet, so rows that the specification states with the generator extracted have only expcore extracted. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -79,31 +79,31 @@ The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, wh
 
 ### Run time
 
-One `signoff run signoff/expcore.toml` and one `signoff run signoff/oroagc.toml` of this revision, run one after the other on this machine with nothing else running, took 1.3 and 18.7 minutes of wall time, 20.0 minutes in all, and 9.1 and 120.3 CPU minutes (user and system from /usr/bin/time around each run, faults included), 129.5 CPU minutes in all. signoff runs eight simulations at a time on 8 cores, and each run is then about a third slower than alone, so the CPU time depends on the machine's load. That is under the aim of 30 minutes of wall time but past the aim of 100 CPU minutes, which is open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
+`.ci/run` in a fresh clone of this revision (the tests, then both sign-off runs, faults included) took 12.4 minutes of wall time and 77.3 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit. The same runs take longer when the machine is slower or loaded: a `.ci/run` of the revision before took 15.6 minutes and 95.2 CPU minutes, and one local `signoff run` of each configuration of this revision took 20.0 minutes and 129.5 CPU minutes. The aim of 30 minutes of wall time holds in all three. The aim of 100 CPU minutes holds in both `.ci/run` runs but not in the local one, so it is still listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
 
-Wall time of the runs of each bench in the whole-IP run above, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
+Wall time of the runs of each bench in the whole-IP run of that `.ci/run`, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| calibrate | 51 | 3744 | 73.4 |
-| recovery | 3 | 658 | 219.4 |
-| fvfloop | 3 | 560 | 186.6 |
-| gainlin | 3 | 346 | 115.2 |
-| psrr | 16 | 327 | 20.4 |
-| whole | 3 | 285 | 94.9 |
-| follower | 3 | 131 | 43.8 |
-| model | 3 | 122 | 40.6 |
-| startup | 3 | 109 | 36.4 |
-| sar_flow | 1 | 92 | 92.0 |
-| noise | 3 | 83 | 27.6 |
-| loop | 3 | 79 | 26.3 |
-| bandwidth | 3 | 71 | 23.5 |
-| ctlsweep | 3 | 64 | 21.2 |
-| modeshift | 3 | 42 | 13.9 |
-| sar_tb | 1 | 18 | 18.3 |
-| sar_reset | 1 | 11 | 10.7 |
+| calibrate | 51 | 2200 | 43.1 |
+| recovery | 3 | 410 | 136.6 |
+| fvfloop | 3 | 347 | 115.6 |
+| gainlin | 3 | 189 | 62.9 |
+| psrr | 16 | 168 | 10.5 |
+| whole | 3 | 163 | 54.3 |
+| sar_flow | 1 | 77 | 77.2 |
+| model | 3 | 76 | 25.4 |
+| follower | 3 | 72 | 23.9 |
+| startup | 3 | 68 | 22.6 |
+| noise | 3 | 50 | 16.8 |
+| loop | 3 | 43 | 14.5 |
+| ctlsweep | 3 | 42 | 13.8 |
+| bandwidth | 3 | 34 | 11.3 |
+| modeshift | 3 | 23 | 7.6 |
+| sar_tb | 1 | 12 | 12.1 |
+| sar_reset | 1 | 7 | 7.2 |
 
-The three planted faults took another 182 s of wall time (gainlin and the model bench at three corners, and sar_tb). gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from the revision before the held sweeps.
+The three planted faults took another 131 s of wall time (gainlin and the model bench at three corners, and sar_tb). gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from the revision before the held sweeps.
 
 ## Using the IP
 
