@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import dblin, spice  # noqa: E402
-from oroagc.testbench import (HELD_OPTIONS, SPAN_V, calibration_deck, check_ac, code_of,  # noqa: E402
-                              core_sources, gain_staircase, held_gain, held_transient, pwl)
+from oroagc.testbench import (CORE_INSTANCE, HELD_OPTIONS, SPAN_V, calibration_deck, check_ac,  # noqa: E402
+                              code_of, gain_staircase, held_gain, held_supplies, held_transient, word_sources)
 
 POINTS = 31
 CORE = "xdut.xgen.xcore"
@@ -21,17 +21,11 @@ ENDS = (("bottom", -SPAN_V), ("top", SPAN_V))
 
 def sweep_deck(gtrim, otrim, control_points, input_points):
     """oroagc_core with the found words: the 1 kHz gain and headroom at both ends, then the held sweep."""
-    lines = []
-    for line in core_sources(gtrim, otrim, control_offset=-SPAN_V):
-        if line.startswith("vctl "):
-            line = f"{line} {pwl(control_points)}"
-        elif line.startswith("vip "):
-            line = f"{line} {pwl(input_points)}"
-        lines.append(line)
     lines = ["* gainlin sweep", *spice.header_lines(),
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
-             *lines, HELD_OPTIONS, ".options keepopinfo", ".control", "set num_threads=1"]
+             *held_supplies(control_points, input_points), *word_sources(gtrim, otrim), *CORE_INSTANCE,
+             HELD_OPTIONS, ".options keepopinfo", ".control", "set num_threads=1"]
 
     # Gain at 1 kHz and headroom from the AC analysis's own operating point
     for tag, offset in ENDS:

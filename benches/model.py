@@ -10,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import modelfit, spice  # noqa: E402
-from oroagc.testbench import (HELD_OPTIONS, HOLD_S, PROBE_V, SPAN_V, check_ac, gain_staircase,  # noqa: E402
-                              held_gain, held_transient, pwl, supplies)
+from oroagc.testbench import (CORE_INSTANCE, HELD_OPTIONS, HOLD_S, PROBE_V, SPAN_V, check_ac,  # noqa: E402
+                              gain_staircase, held_gain, held_samples, held_supplies, held_transient, pwl,
+                              record_columns, word_sources)
 
 ROOT = spice.project_root()
 OSDI = ROOT / "build/oroagc.osdi"
@@ -34,29 +35,9 @@ FOLD_A = f"@m.{GEN}.xdiv.xfa.msky130_fd_pr__nfet_01v8[id]"
 FOLD_B = f"@m.{GEN}.xdiv.xfb.msky130_fd_pr__nfet_01v8[id]"
 
 
-def word_sources():
-    lines = ["vcal cal 0 0", "vstrobe strobe 0 0"]
-    for word in ("gtrim", "otrim"):
-        for bit in range(5):
-            level = "{dvdd}" if MID_CODE >> bit & 1 else "0"
-            lines.append(f"v{word}{bit} {word}{bit} 0 {level}")
-    return lines
-
-
 def bias_lines():
     return ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}", "ibias avdd ibias 5u", "ribias avdd ibias 20meg",
             "xbias avdd 0 ibias vbn vbnc vbp vbpc bias"]
-
-
-def columns(path, count):
-    """Values of the vectors that wrdata wrote, one array each."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected {2 * count} finite ones")
-    return [data[:, 2 * index + 1] for index in range(count)], data[:, 0]
 
 
 def figure(figures, name):
@@ -65,18 +46,10 @@ def figure(figures, name):
     return figures[name]
 
 
-def sampled(path, count, samples):
-    values, time = columns(path, count)
-    try:
-        return modelfit.pick_samples(time, values, samples, 1e-6 * HOLD_S)
-    except modelfit.FitError as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
-
-
 # Generator, loaded by the op-amp and converter, control through 10 kOhm
 def generator_deck(points):
     lines = ["* model bench: generator block", *spice.header_lines(),
-             f".include {ROOT / 'circuits/expgen.sp'}", *bias_lines(), *word_sources(),
+             f".include {ROOT / 'circuits/expgen.sp'}", *bias_lines(), *word_sources(MID_CODE, MID_CODE),
              "ectl vctl_zero 0 vcref 0 1", f"vctl vctl_src vctl_zero {pwl(points)}", "rctl vctl_src vctl 10k",
              f"{GEN} avdd 0 vctl vcref cal gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vgen isna isnb vbn vbnc vbp vbpc expgen",
              "xamp avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vpre vbn vbnc vbp vbpc opamp",
@@ -97,7 +70,7 @@ def generator_deck(points):
 
 # Converter, VGEN through 20 kOhm, the gain core as its load
 def converter_deck(points):
-    lines = ["* model bench: converter block", *spice.header_lines(), *bias_lines(), *word_sources(),
+    lines = ["* model bench: converter block", *spice.header_lines(), *bias_lines(), *word_sources(MID_CODE, MID_CODE),
              f"vgen vgen_src 0 {pwl(points)}", "rgen vgen_src vgen 20k",
              "vcm cm 0 0.9", "rip cm vinp 1k", "rin cm vinn 1k",
              "xamp avdd 0 vgen vsrc opout cal strobe otrim4 otrim3 otrim2 otrim1 otrim0 ocmp vpre vbn vbnc vbp vbpc opamp",
@@ -149,18 +122,6 @@ def gain_sweep():
     return (control, *gain_staircase(control))
 
 
-def gain_sources(control_points, input_points):
-    """The shared sources and loads, with the control and input following the sweep."""
-    lines = []
-    for line in supplies(control_offset=SPAN_V):
-        if line.startswith("vctl "):
-            line = f"vctl vctl_src vctl_zero {pwl(control_points)}"
-        elif line.startswith("vip "):
-            line = f"vip vip_src cm dc 0 ac 0.5 {pwl(input_points)}"
-        lines.append(line)
-    return lines
-
-
 def gain_lines(control_points, record):
     """The 1 kHz gain with the sources at time zero, then the sweep."""
     return ["ac lin 1 1k 1k",
@@ -176,9 +137,7 @@ def transistor_deck(control_points, input_points):
     lines = ["* model bench: oroagc_core", *spice.header_lines(),
              f".include {ROOT / 'circuits/expgen.sp'}",
              f".include {ROOT / 'circuits/oroagc_core.sp'}",
-             *gain_sources(control_points, input_points), *word_sources(),
-             "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
-             "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core",
+             *held_supplies(control_points, input_points), *word_sources(MID_CODE, MID_CODE), *CORE_INSTANCE,
              HELD_OPTIONS, ".control", "set num_threads=1",
              *gain_lines(control_points, "transistor.txt"),
              ".endc", ".end", ""]
@@ -195,7 +154,7 @@ def model_lines(parameters):
 # the model decks load the OSDI file, with pre_osdi ahead of the netlist.
 def model_deck(parameters, control_points, input_points):
     lines = ["* model bench: Verilog-A model", *spice.header_lines()[:1],
-             *gain_sources(control_points, input_points), *model_lines(parameters),
+             *held_supplies(control_points, input_points), *model_lines(parameters),
              HELD_OPTIONS, ".control", f"pre_osdi {OSDI}", "set num_threads=1",
              *gain_lines(control_points, "model.txt"),
              ".endc", ".end", ""]
@@ -226,7 +185,7 @@ def gain_core_curve(*paths):
     """Tail current, gain and RL from the gain core's sweeps."""
     tails, gains, loads = [], [], []
     for path in paths:
-        (outp, outn, common), tail = columns(path, 3)
+        (outp, outn, common), tail = record_columns(path, 3)
         half = len(tail) // 2
         if len(tail) != 2 * half or np.any(tail[:half] != tail[half:]):
             raise spice.SimulationError(f"{path} does not hold two equal passes of the tail sweep")
@@ -249,7 +208,7 @@ def main():
     levels = np.linspace(-CLAMP_SPAN_V, CLAMP_SPAN_V, int(round(2 * CLAMP_SPAN_V / CLAMP_STEP_V)) + 1)
     points, samples = modelfit.staircase(levels, HOLD_S)
     spice.run(generator_deck(points), "generator", folder)
-    offset, control, current_a, current_b, vgen, vcref = sampled(folder / "generator.txt", 6, samples)
+    offset, control, current_a, current_b, vgen, vcref = held_samples(folder / "generator.txt", samples, 6)
     if np.max(np.abs(offset - levels)) > 1e-6:
         raise spice.SimulationError("the generator's control did not reach its levels")
     offset = levels
@@ -264,7 +223,7 @@ def main():
     levels = np.geomspace(0.5e-3, 0.4, CONVERTER_LEVELS)
     points, samples = modelfit.staircase(levels, HOLD_S)
     spice.run(converter_deck(points), "converter", folder)
-    vgen_in, tail_out = sampled(folder / "converter.txt", 2, samples)
+    vgen_in, tail_out = held_samples(folder / "converter.txt", samples, 2)
     converter = modelfit.fit_converter(vgen_in, tail_out)
     tail_top = float(modelfit.tail_current(vgen_top, **converter))
 
@@ -299,7 +258,7 @@ def main():
     # THD of the model at 100 mVpp out and maximum gain
     amplitude = 0.5 * OUTPUT_VPP / 10 ** (gain_m[-1] / 20)
     spice.run(tone_deck(parameters, amplitude), "tone", folder)
-    (differential,), time = columns(folder / "tone.txt", 1)
+    (differential,), time = record_columns(folder / "tone.txt", 1)
     thd, fundamental = modelfit.thd_dbc(time, differential, TONE_HZ, 1 / TONE_HZ, TONE_PERIODS)
 
     print("transistor curve: oroagc_core schematic with expcore extracted, GTRIM and OTRIM 10000, CAL low")

@@ -57,16 +57,22 @@ def gain_staircase(offsets):
     return control_points, input_points, samples
 
 
-def held_samples(path, samples):
-    """The two vectors of a held transient's wrdata record at the end of each hold."""
+def record_columns(path, count):
+    """Values of the vectors that a wrdata record holds, one array each, and its scale."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise spice.SimulationError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected 4 finite ones")
+    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path} holds {data.shape[1]} columns, expected {2 * count} finite ones")
+    return [data[:, 2 * index + 1] for index in range(count)], data[:, 0]
+
+
+def held_samples(path, samples, count=2):
+    """The vectors of a held transient's wrdata record at the end of each hold."""
+    values, time = record_columns(path, count)
     try:
-        return modelfit.pick_samples(data[:, 0], [data[:, 1], data[:, 3]], samples, 1e-6 * HOLD_S)
+        return modelfit.pick_samples(time, values, samples, 1e-6 * HOLD_S)
     except modelfit.FitError as error:
         raise spice.SimulationError(f"{path}: {error}") from None
 
@@ -130,17 +136,35 @@ def supplies(control_offset=None):
             "cloadn voutn 0 2p"]
 
 
-def core_sources(gtrim, otrim, control_offset=None):
-    """oroagc_core with its words and CAL from logic-level sources, and the control as supplies() sets it."""
-    lines = supplies(control_offset)
+def held_supplies(control_points, input_points):
+    """supplies() with the control and VINP following a held sweep, the operating point at its first level."""
+    lines = []
+    for line in supplies(control_points[0][1]):
+        if line.startswith("vctl "):
+            line = f"{line} {pwl(control_points)}"
+        elif line.startswith("vip "):
+            line = f"{line} {pwl(input_points)}"
+        lines.append(line)
+    return lines
+
+
+def word_sources(gtrim, otrim):
+    """Both trim words from logic-level sources, CAL low and STROBE idle."""
+    lines = []
     for word, code in (("gtrim", gtrim), ("otrim", otrim)):
         for bit in range(WORD_BITS):
             level = "{dvdd}" if code >> bit & 1 else "0"
             lines.append(f"v{word}{bit} {word}{bit} 0 {level}")
-    lines += ["vcal cal 0 0", "vstrobe strobe 0 0",
-              "xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
-              "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core"]
-    return lines
+    return lines + ["vcal cal 0 0", "vstrobe strobe 0 0"]
+
+
+CORE_INSTANCE = ["xdut avdd 0 ibias vinp vinn voutp voutn vctl vcref cal",
+                 "+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 otrim4 otrim3 otrim2 otrim1 otrim0 strobe gcmp ocmp oroagc_core"]
+
+
+def core_sources(gtrim, otrim, control_offset=None):
+    """oroagc_core with its words and CAL from logic-level sources, and the control as supplies() sets it."""
+    return [*supplies(control_offset), *word_sources(gtrim, otrim), *CORE_INSTANCE]
 
 
 def calibration_deck(title, stop_us, release_us=RELEASE_US, control_offset=None, saves=(), measures=()):
