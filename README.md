@@ -79,9 +79,9 @@ The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, wh
 
 ### Run time
 
-`.ci/run` in a fresh clone of commit d8069b2, the last commit to change a bench, circuit or configuration (the tests, then both sign-off runs, faults included), took 12.4 minutes of wall time and 77.3 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit. The same runs take longer when the machine is slower or loaded: a `.ci/run` of the revision before took 15.6 minutes and 95.2 CPU minutes, and one local `signoff run` of each configuration of this revision took 20.0 minutes and 129.5 CPU minutes. The aim of 30 minutes of wall time holds in all three. The aim of 100 CPU minutes holds in both `.ci/run` runs but not in the local one, so it is still listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
+`.ci/run` in a fresh clone of commit b08717d, the last commit to change a bench, circuit or configuration (the tests, then both sign-off runs, faults included), took 16.9 minutes of wall time and 106.9 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit. The same runs take between a third less and a fifth more time as the machine's speed varies: fresh-clone runs of the commits before it, with the same figures, took 12.4 minutes and 77.3 CPU minutes (d8069b2), 13.7 and 82.0 (0772bff) and 15.6 and 95.2 (10d17de), and one local `signoff run` of each configuration took 20.0 minutes and 129.5 CPU minutes. The aim of 30 minutes of wall time holds in all of them. The aim of 100 CPU minutes holds in three of the five, so it is still listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
 
-Wall time of the runs of each bench in the whole-IP run of that `.ci/run`, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
+Wall time of the runs of each bench in the whole-IP run of the `.ci/run` of d8069b2, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|

@@ -305,6 +305,6 @@ Every row that is not met and every part of the specification that is not built 
 | crossing_ff_cold | make crossings (doc/crossings.md): db_linearity 1.50 dB at ff, 1.9 V, 0 C; at the top of the span VGEN is 192 mV and the converter reaches its current limit (VSRC 176 mV, op-amp output at AVDD), so the top gain compresses; the tail follows 1/(beta5 R Rs) and the fast, low-resistor crossings reach the limit; not mended and not yet a row |
 | crossing_ss_hot | make crossings: m3_headroom 0.219 V against 0.25 V at ss, 1.7 V, 70 C; not mended and not yet a row |
 | crossing_ss_rc_low | make crossings: the loop bench finds no unity crossing at the top of the span at ss_rc_low, ff_cold and ff_hot_lv, where VGEN is 181 to 192 mV and the converter sits at its current limit or the op-amp output within 25 mV of AVDD, so the loop has no gain there; the bottom of the span has 88 degrees at all three; not mended |
-| ci_cpu_time | .ci/run in a fresh clone of d8069b2 took 12.4 minutes of wall time and 77.3 CPU minutes on 8 cores, and of the revision before 15.6 minutes and 95.2 CPU minutes, but one local signoff run of each configuration of this revision took 20.0 minutes and 129.5 CPU minutes, past the aim of 100, with the same figures; the machine's speed moves every run by up to a third, and the 51 calibration transients are about half of it, so the aim is not shown to hold on every run; seven attempts are recorded in doc/attempts/ci-cpu-time.md |
+| ci_cpu_time | .ci/run in a fresh clone of b08717d took 16.9 minutes of wall time and 106.9 CPU minutes on 8 cores, past the aim of 100; fresh-clone runs of earlier commits with the same figures took 77.3, 82.0 and 95.2 CPU minutes and a local signoff run of both configurations 129.5; the machine's speed moves every run by up to a third, and the 51 calibration transients are about half of it, so the aim is not shown to hold on every run; seven attempts are recorded in doc/attempts/ci-cpu-time.md |
 | output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |
 | strobe_gating_check | STROBE is a clock gated in logic (searching and not CLK); OpenSTA infers no clock-gating check on that gate, so the flow's slacks do not cover it; one routed run, read by hand, had the enable settle about 0.5 ns before the clock edge at the fast corner; no row checks it |
