@@ -64,9 +64,7 @@ def broken_netlist(text, loop):
 
 def deck(loop, netlist):
     root = spice.project_root()
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise spice.SimulationError("SIGNOFF_HEADER is not set to a file; run this bench through signoff")
+    header = spice.signoff_file("SIGNOFF_HEADER")
     _, instance, gate, _ = LOOPS[loop]
     lines = [f"* {loop.replace('_', ' ')} loop gain", f".include {header}", f".include {netlist}",
              f".include {root / 'circuits/expgen.sp'}",
@@ -96,10 +94,7 @@ def deck(loop, netlist):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/fvfloop"))
     folder.mkdir(parents=True, exist_ok=True)
-    source = os.environ.get("SIGNOFF_NETLIST")
-    if not source or not Path(source).is_file():
-        raise spice.SimulationError("SIGNOFF_NETLIST is not set to a file; run this bench through signoff")
-    text = Path(source).read_text()
+    text = spice.signoff_file("SIGNOFF_NETLIST").read_text()
 
     margins = {kind: [] for kind in KINDS}
     for loop in LOOPS:

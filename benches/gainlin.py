@@ -11,16 +11,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import dblin, spice  # noqa: E402
 from oroagc.testbench import (CORE_INSTANCE, HELD_OPTIONS, SPAN_V, calibration_deck, check_ac,  # noqa: E402
-                              code_of, gain_staircase, held_gain, held_supplies, held_transient, word_sources)
+                              code_of, device_probe, gain_staircase, held_gain, held_supplies, held_transient,
+                              word_sources)
 
 POINTS = 31
 CORE = "xdut.xgen.xcore"
-M5 = "@m.xdut.xgen.xdiv.xm5.msky130_fd_pr__nfet_01v8_lvt"
 ENDS = (("bottom", -SPAN_V), ("top", SPAN_V))
 
 
 def sweep_deck(gtrim, otrim, control_points, input_points):
     """oroagc_core with the found words: the 1 kHz gain and headroom at both ends, then the held sweep."""
+    m5 = device_probe("expdiv", "xdut.xgen.xdiv", "vgen", "vg5", "avss")
     lines = ["* gainlin sweep", *spice.header_lines(),
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
@@ -33,9 +34,9 @@ def sweep_deck(gtrim, otrim, control_points, input_points):
                   "ac lin 1 1k 1k",
                   "let gdb = db(mag(v(voutp) - v(voutn)))",
                   "set gdb = \"$&gdb\"",
-                  f"let vgs5 = {M5}[vgs]",
-                  f"let vth5 = {M5}[vth]",
-                  f"let vds5 = {M5}[vds]",
+                  f"let vgs5 = {m5}[vgs]",
+                  f"let vth5 = {m5}[vth]",
+                  f"let vds5 = {m5}[vds]",
                   "let ratio = vds5 / (vgs5 - vth5)",
                   "set ratio = \"$&ratio\"",
                   "setplot previous",

@@ -31,8 +31,8 @@ TONE_PERIODS = 4
 LOAD_F = 2e-12
 
 GEN = "xgen"
-FOLD_A = f"@m.{GEN}.xdiv.xfa.msky130_fd_pr__nfet_01v8[id]"
-FOLD_B = f"@m.{GEN}.xdiv.xfb.msky130_fd_pr__nfet_01v8[id]"
+BRANCH_A = f"i(v.{GEN}.vbra)"
+BRANCH_B = f"i(v.{GEN}.vbrb)"
 
 
 def bias_lines():
@@ -58,11 +58,11 @@ def generator_deck(points):
              "xcmp avdd 0 isna isnb cal strobe gcmp comparator",
              "cw_vgen vgen 0 20f",
              HELD_OPTIONS, ".control", "set num_threads=1",
-             f"save v(vctl_src) v(vctl_zero) v({GEN}.vcp) v(vcref) v(vgen) {FOLD_A} {FOLD_B}",
+             f"save v(vctl_src) v(vctl_zero) v({GEN}.vcp) v(vcref) v(vgen) {BRANCH_A} {BRANCH_B}",
              held_transient(points),
              f"let control = v({GEN}.vcp) - v(vcref)",
              "let offset = v(vctl_src) - v(vctl_zero)",
-             f"let current_a = {FOLD_A}", f"let current_b = {FOLD_B}",
+             f"let current_a = {BRANCH_A}", f"let current_b = {BRANCH_B}",
              "wrdata generator.txt offset control current_a current_b v(vgen) v(vcref)",
              ".endc", ".end", ""]
     return "\n".join(lines)

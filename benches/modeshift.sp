@@ -31,18 +31,18 @@ vcal cal 0 {dvdd}
 .control
 set num_threads=1
 
-* calibration: the branches flow into the sense resistors
+* calibration: the branches flow into the sense pins
 op
-let ia = @m.xdut.xgen.xdiv.xssa.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xgen.xdiv.xssb.msky130_fd_pr__nfet_01v8[id]
+let ia = i(v.xdut.xgen.vbra)
+let ib = i(v.xdut.xgen.vbrb)
 let cal_pct = 200 * (ia - ib) / (ia + ib)
 set cal_pct = "$&cal_pct"
 
 * operation: the branches flow into the fold diodes
 alter vcal dc = 0
 op
-let ia = @m.xdut.xgen.xdiv.xsfa.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xgen.xdiv.xsfb.msky130_fd_pr__nfet_01v8[id]
+let ia = i(v.xdut.xgen.vbra)
+let ib = i(v.xdut.xgen.vbrb)
 let run_pct = 200 * (ia - ib) / (ia + ib)
 
 let shift_pct = run_pct - $cal_pct

@@ -28,15 +28,17 @@ def cosim_library():
     return library
 
 
+def signoff_file(name):
+    """The file that signoff names in the environment variable NAME."""
+    path = os.environ.get(name)
+    if not path or not Path(path).is_file():
+        raise SimulationError(f"{name} is not set to a file; run this bench through signoff")
+    return Path(path)
+
+
 def header_lines():
     """The corner's models and parameters, and the cells, as signoff gives them."""
-    lines = []
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = os.environ.get(name)
-        if not path or not Path(path).is_file():
-            raise SimulationError(f"{name} is not set to a file; run this bench through signoff")
-        lines.append(f".include {path}")
-    return lines
+    return [f".include {signoff_file(name)}" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
 
 
 def run(deck_text, name, folder):

@@ -148,6 +148,29 @@ def held_supplies(control_points, input_points):
     return lines
 
 
+def device_probe(cell, instance, drain, gate, source):
+    """The @-probe prefix of the first transistor of CELL with these drain, gate and source nets.
+
+    A drawn leaf's extracted devices are named X0, X1 and so on, so the bench
+    finds the device in the netlist that signoff gives by its nets.
+    """
+    netlist = spice.signoff_file("SIGNOFF_NETLIST")
+    terminals = [drain.lower(), gate.lower(), source.lower()]
+    inside = False
+    with open(netlist) as text:
+        for line in text:
+            fields = line.split()
+            head = fields[0].lower() if fields else ""
+            if head == ".subckt":
+                inside = len(fields) > 1 and fields[1].lower() == cell
+            elif head == ".ends":
+                inside = False
+            elif inside and head.startswith("x") and len(fields) > 5 and "fet" in fields[5].lower():
+                if [field.lower() for field in fields[1:4]] == terminals:
+                    return f"@m.{instance}.{head}.m{fields[5].lower()}"
+    raise spice.SimulationError(f"no transistor of {cell} has drain {drain}, gate {gate} and source {source}")
+
+
 def word_sources(gtrim, otrim):
     """Both trim words from logic-level sources, CAL low and STROBE idle."""
     lines = []
