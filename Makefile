@@ -29,7 +29,7 @@ demo:
 	@$(MAKE) --no-print-directory setup
 	@echo "demo: building the SAR's co-simulation library"
 	@$(MAKE) --no-print-directory cosim
-	@echo "demo: drawing the generator core, which every bench simulates extracted"
+	@echo "demo: drawing the generator's three leaves, which every bench simulates extracted"
 	@$(MAKE) --no-print-directory gds
 	@echo "demo: whole circuit at tt, calibration and then a 20 kHz tone at the bottom and the top of the span"
 	@$(SIGNOFF) sim $(CONFIG) whole --corner tt
@@ -42,6 +42,8 @@ pytest: setup
 
 signoff: setup cosim gds model
 	$(SIGNOFF) run signoff/expcore.toml
+	$(SIGNOFF) run signoff/expdiv.toml
+	$(SIGNOFF) run signoff/expctl.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
@@ -61,16 +63,18 @@ seeds: setup cosim
 crossings: setup cosim
 	$(PYTHON) scripts/crossings.py
 
-# Generator core layout, drawn by klayout.db
+# Generator leaves, each drawn by its own klayout.db script
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: gds layout-plot
 
+LEAVES := expcore expdiv expctl
+
 gds:
-	$(LAYOUT_PYTHON) layout/expcore.py
+	$(foreach leaf,$(LEAVES),$(LAYOUT_PYTHON) layout/$(leaf).py &&) true
 
 layout-plot: gds
-	$(PYTHON) scripts/plot_layout.py build/gds/expcore.gds doc/expcore_layout.png
+	$(PYTHON) scripts/plot_layout.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds) doc/generator_layout.png
 
 # SAR logic: the Verilator testbench, the reset test and the block through the flow
 .PHONY: sar

@@ -187,15 +187,6 @@ def new_row(name):
     return rows[-1]
 
 
-rows = []
-
-
-# start a row
-def new_row(name):
-    rows.append(Row(name))
-    return rows[-1]
-
-
 # route the rows, stack them and write the cell with its ports on metal 3 trunks
 def finish(cell_name, ports):
     top = layout.create_cell(cell_name)

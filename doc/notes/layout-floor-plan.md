@@ -25,6 +25,6 @@ The array deals its units in pairs mirrored through its centre, spread evenly ov
 | Command | Result |
 |---|---|
 | `make gds` | build/gds/expcore.gds |
-| `make layout-plot` | doc/expcore_layout.png |
+| `make layout-plot` | doc/generator_layout.png (the three leaves side by side) |
 | `signoff extract signoff/expcore.toml expcore` | build/extracted/expcore.spice, in seconds |
 | `signoff run signoff/expcore.toml` | DRC, LVS, extraction, the trim rows at every corner and the planted fault |
