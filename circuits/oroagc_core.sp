@@ -10,7 +10,9 @@ xvi   AVDD AVSS OPOUT VSRC TAIL CAL VPRE VBN VBNC VBP vtoi
 xgc   AVSS VINP VINN VOUTP VOUTN TAIL gaincore
 xcmp  AVDD AVSS ISNA ISNB CAL STROBE GCMP comparator
 
-* estimated wire loads until the core is drawn, about 0.1 fF/um of metal 2
+* estimated wire loads, about 0.1 fF/um of metal 2
+* Every one of these nets runs between blocks, which are not placed together yet,
+* so none is inside a drawn leaf's extraction.
 cw_vgen  VGEN  AVSS 20f
 cw_vsrc  VSRC  AVSS 20f
 cw_opout OPOUT AVSS 15f

@@ -234,3 +234,133 @@ Review of the revised plan
      - serious
      - As F6, and every planted fault aims at a bench under two minutes.
      - The run time that the README records.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The closed corners were run again in a fresh clone with the generator core drawn, gainlin and the loop
+bench were run at the crossings, and every circuit was read. A second reader worked from the
+requirements, the plan, the netlists and the recorded figures by arithmetic alone. The figures below are
+from those runs of the core-only drawing, before expdiv and expctl were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ff, 1.9 V, 0 C, low resistors: VGEN reaches 192 mV at the top of the span, the converter asks
+       for more than its 6.5 uA limit and the op-amp's output sits at AVDD. The top gain compresses
+       (db_linearity 1.50 dB), and the converter loop has no gain there, so the loop bench finds no
+       unity crossing at ff_cold, ss_rc_low and ff_hot_lv.
+     - serious
+     - Not built yet. The converter's limit must clear its top current at every crossing, or follow
+       Rs, within the supply budget. A gain core that keeps its gm/Id at the top current (H5) lets the
+       top current come down.
+     - Not built yet: db_linearity and loop_stability as project rows at an added ff_cold corner.
+       Until then the misses stand in signoff/pending (crossing_ff_cold, crossing_ss_rc_low), from
+       ``make crossings``.
+   * - H2
+     - ss, 1.7 V, 70 C, high resistors: max gain 20.30 dB, and ff_hot_lv gives 30.97 dB of range,
+       while max gain spreads over 1.9 dB across the 16 seeds at tt. Part of the spread is the
+       simulation's, because a kit MOS written with m= alone carries one unit's mismatch draw, and
+       vtoi's limiter pair (m=13 against m=26) sets the tail mirror's ratio. The return follower's
+       narrow replica stack moves delta by about 5 mV (1 sigma).
+     - serious
+     - Not built yet. mult equal to m where a sum matters, a wider replica stack, and about 1 dB of
+       nominal margin at ss_hot and ff_hot_lv.
+     - Not built yet: max_gain at ss_hot and gain_range at ff_hot_lv as project rows, and ``make
+       seeds`` at tt, ss_hot and ff_hot_lv. Listed in signoff/pending (crossing_ss_hot, gainlin_seeds).
+   * - H3
+     - tt, bottom of the span, 100 mVpp of differential output: the tail is 0.11 uA into 160 kOhm
+       loads, so each output moves by only about 17 mV, while the pair's input range for -40 dBc stays
+       near +-27 mV. -40 dBc at 100 mVpp holds only over roughly the top 17 dB of the span.
+     - serious
+     - None within the specified gain core. The datasheet states the output and input levels for
+       -40 dBc against gain. A switched input attenuator for loud inputs is a mode for later.
+     - Not built yet: the model bench's level figures at both span ends. The datasheet states the
+       limit from the design's arithmetic, and the item stands in signoff/pending (output_limits).
+   * - H4
+     - Any corner, a die at 3 sigma: the pair's offset, about 0.7 mV (1 sigma), reaches the output as
+       about 9 mV (1 sigma) at the top of the span, and the output common mode moves from about 9 mV
+       to 0.8 V with the gain. A DC-coupled detector reads both as level.
+     - medium
+     - The datasheet states the output common mode against gain (from the recovery bench). A pair
+       offset trim or a larger pair once the specification is built.
+     - The common mode at both span ends is printed by the recovery bench at every corner. The output
+       offset of each seed is not measured yet (signoff/pending, output_limits).
+   * - H5
+     - Every corner: a fit of the specification's law to gainlin's sweeps gives k of 0.41, 0.42 and
+       0.53 at tt, ss_cold and ff_hot, twice the designed 0.2. The generator's branch ratio alone
+       shows k = 0.34 (the quad in moderate inversion), and the gain core loses 4.4 dB at the top of
+       the span to its pair's falling gm/Id and its output conductance.
+     - serious for margin
+     - Not built yet. First a gain-core pair at a lower inversion coefficient and a longer channel at
+       the top current, with the return ratio moved back toward one half, then a lower realized k
+       spent on line error with the span narrowed toward u = +-0.6, within I1 to I5.
+     - range_40db (stretch, missed), gain_range, max_gain and db_linearity at every corner. The model
+       bench prints the fitted kA and kB at each corner.
+
+Review of the realized-k change
+-------------------------------
+
+A reader checked the plan to lower the realized k, by arithmetic on the law and an EKV model of the quad,
+without running a circuit. None of these fixes is built yet. They are the terms that the change of H5
+must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - Nominal die: lowering the realized k from 0.41 to 0.20 at u = 0.75 multiplies each end of VGEN's
+       ratio by about 1.7. The bottom falls to about 0.8 mV at ss_cold, where one op-amp trim step is
+       0.66 dB, and the top asks the converter for about 8.5 uA against its 6.5 uA limit.
+     - serious
+     - Spend the lower k on line error, not range: narrow the span so its ends sit near u = +-0.6, and
+       take range back from the gain core's compression first.
+     - gainlin's vgen_bottom_mv and db_linearity, and recovery_time, at every corner. The crossings are
+       not rows yet (signoff/pending).
+   * - I2
+     - Every corner: at code 16 the trim can remove only 16 units, and the denominator's fixed part (11
+       units) reaches zero at a designed k of 0.118, so a lower designed k with the null at mid code
+       cannot be built.
+     - serious
+     - Keep the designed k above the trim's floor, or let the trim subtract as well as add, with the
+       SAR, comparator and +-10% span unchanged.
+     - imbalance_trimmed and core_imbalance_trimmed over 16 seeds at every corner.
+   * - I3
+     - tt and ss_cold, a die with about 6% of untrimmed imbalance: most of it is a gate offset, a shift
+       of u, which the trim corrects as a k error, right at zero control only. The return offset delta
+       sits after the sense pins and is never seen. Seeds 5, 13 and 14 at tt fit this (0.94, 1.18 and
+       0.86 dB of line error).
+     - serious
+     - Not built yet. A narrower span (I1), the wider replica stack of H2, and the worst seed's line
+       error judged at the worst crossing.
+     - ``make seeds`` at tt (doc/seeds.md, from a revision before the drawn leaves). Seed 13's miss
+       stands in signoff/pending (gainlin_seeds). The seeds at ss_hot and ff_hot_lv are not run yet.
+   * - I4
+     - ff_hot and ff_cold, top of the span: the quad's moderate inversion adds a nearly constant 0.10
+       to 0.12 to k, but the rest of the excess is compression at the top (gain core, M5 near a VDS5/Vov5
+       of 1.1, the converter near its limit), which grows with VGEN's top. The slope of range against
+       k doubles between k = 0.41 and 0.2.
+     - medium
+     - Not built yet. Fit the realized k at two designed values at tt, ss_cold, ff_hot and ff_cold with
+       the top held below the converter's limit, and choose kIQ from the fast corners.
+     - gain_range and db_linearity at every corner. The fits are not recorded yet.
+   * - I5
+     - ss_cold bottom, worst trimmed op-amp offset (+59 uV) on about 0.8 mV of VGEN: +0.63 dB, and the
+       converter loop's crossing falls toward 10 kHz, stretching recovery.
+     - medium
+     - Keep VGEN's bottom where it is with the narrower span of I1, or give the op-amp trim finer steps.
+     - opamp_trimmed_offset, gainlin's vgen_bottom_mv and recovery_time at every corner. VGEN's bottom
+       is still short of the aim of 0.25 dB a step at tt and ss_cold (signoff/pending, vgen_floor).
