@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-VIEWS = {"schematic": "schematic", "layout": "extracted core", "model": "model"}
+VIEWS = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
 # Rows whose figure is not a simulation of the netlist that signoff names
 OWN_VIEWS = {"model_agreement": "model against {schematic}",
              "thd_model": "model",
