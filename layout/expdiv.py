@@ -51,6 +51,13 @@ def follower_half(row, fingers):
         fingers -= count
 
 
+# draw a fold mirror's fingers in the common-centroid order, two to a drain
+def mirror(row, kind, devices, length, width, rail):
+    for letter in ORDER:
+        drain, gate = devices[letter]
+        mos(row, kind, [rail, drain, rail], [gate, gate], [length] * 2, width, rail)
+
+
 # place R and the divider in one array between dummies on AVSS, then the MIM
 row = new_row("passives")
 r_nets = ["VG5"] + [f"r{k}" for k in range(1, R_BARS)] + ["RET"]
@@ -65,20 +72,16 @@ mim(row, "RD", "AVSS", 45)
 
 # place the PMOS fold mirrors, then the follower bias, the stack source and the inverter
 row = new_row("pmos")
-mirrors = {"a": ("PA", "PA"), "A": ("VG5", "PA"), "b": ("PB", "PB"), "B": ("VGEN", "PB")}
-for letter in ORDER:
-    drain, gate = mirrors[letter]
-    mos(row, "p", ["AVDD", drain, "AVDD"], [gate, gate], [PFOLD_LENGTH] * 2, PFOLD_WIDTH, "AVDD")
+mirror(row, "p", {"a": ("PA", "PA"), "A": ("VG5", "PA"), "b": ("PB", "PB"), "B": ("VGEN", "PB")},
+       PFOLD_LENGTH, PFOLD_WIDTH, "AVDD")
 mos(row, "p", ["AVDD", "ffb", "RD"], ["VBP", "VBPC"], [4, 2], 4, "AVDD")
 single(row, "p", "RIN", "VBT", "AVDD", RSRC_LENGTH, RSRC_WIDTH, "AVDD")
 single(row, "p", "calb", "CAL", "AVDD", 0.15, 0.84, "AVDD")
 
 # place the NMOS fold mirrors, the steering switches, the inverter and the shunt
 row = new_row("nmos")
-folds = {"a": ("FA", "FA"), "A": ("PA", "FA"), "b": ("FB", "FB"), "B": ("PB", "FB")}
-for letter in ORDER:
-    drain, gate = folds[letter]
-    mos(row, "n", ["AVSS", drain, "AVSS"], [gate, gate], [NFOLD_LENGTH] * 2, NFOLD_WIDTH, "AVSS")
+mirror(row, "n", {"a": ("FA", "FA"), "A": ("PA", "FA"), "b": ("FB", "FB"), "B": ("PB", "FB")},
+       NFOLD_LENGTH, NFOLD_WIDTH, "AVSS")
 mos(row, "n", ["FA", "DA", "ISNA"], ["calb", "CAL"], [0.15, 0.15], 2, "AVSS")
 mos(row, "n", ["FB", "DB", "ISNB"], ["calb", "CAL"], [0.15, 0.15], 2, "AVSS")
 single(row, "n", "calb", "CAL", "AVSS", 0.15, 0.42, "AVSS")
