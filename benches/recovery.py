@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from oroagc import spice  # noqa: E402
-from oroagc.testbench import SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of, core_sources  # noqa: E402
+from oroagc.testbench import (HELD_OPTIONS, HOLD_S, SOLVER_OPTIONS, SPAN_V, calibration_deck, code_of,  # noqa: E402
+                              core_sources)
 
 # A tail current within 5.9% of its operating value holds the gain within 0.5 dB.
 TOLERANCE = 0.059
@@ -37,13 +38,14 @@ def operating_deck(gtrim, otrim, offset):
              f".include {spice.project_root() / 'circuits/expgen.sp'}",
              f".include {spice.project_root() / 'circuits/oroagc_core.sp'}",
              *core_sources(gtrim, otrim),
-             SOLVER_OPTIONS, ".control", "set num_threads=1",
+             SOLVER_OPTIONS, HELD_OPTIONS, ".control", "set num_threads=1",
              "op", "let vref = v(vcref)", "set vrefs = \"$&vref\"",
              f"let vset = $vrefs + ({offset:.6f})",
              "alter vctl dc = $&vset",
-             "op",
+             f"tran {HOLD_S / 4:g} {HOLD_S:g} 0 {HOLD_S / 2:g}",
              "let common = (v(voutp) + v(voutn)) / 2",
-             "echo common_v = $&common",
+             "let final = common[length(common) - 1]",
+             "echo common_v = $&final",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -102,6 +104,8 @@ def main():
 
         # The final value is the operating point with the run's own words, not
         # the end of the record, so that a tail that stays off never counts as settled.
+        # It is held for a second of transient, because the gmin stepping of
+        # signoff's HSPICE mode can leave the gain core's pair on a false point.
         operating, log = spice.run(operating_deck(gtrim, otrim, offset), f"operating_{tag}", folder)
         if "transient op" in log.lower():
             raise RecoveryError(f"the {tag} operating point fell back to a transient one")

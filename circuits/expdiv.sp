@@ -68,4 +68,11 @@ xffb   ffb VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xffbc  RD VBPC ffb AVDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xcff   RD AVSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, 60 degrees of loop margin with 8 uA in R at the bottom of the span
 
+* VGEN hold capacitor
+* The op-amp's input pair couples its tail into VGEN through its gate capacitance,
+* and above the return follower's bandwidth VGEN then moves with the converter
+* loop and takes its margin. About 10 pF holds VGEN still there.
+xcgen1 VGEN AVSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two halves of about 5 pF
+xcgen2 VGEN AVSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ second half
+
 .ends expdiv

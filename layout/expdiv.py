@@ -58,7 +58,7 @@ def mirror(row, kind, devices, length, width, rail):
         mos(row, kind, [rail, drain, rail], [gate, gate], [length] * 2, width, rail)
 
 
-# place R and the divider in one array between dummies on AVSS, then the MIM
+# place R and the divider in one array between dummies on AVSS, then the capacitors
 row = new_row("passives")
 r_nets = ["VG5"] + [f"r{k}" for k in range(1, R_BARS)] + ["RET"]
 resistors(row, [("AVSS", "AVSS", R_BAR)] + [(r_nets[k], r_nets[k + 1], R_BAR) for k in range(R_BARS)], R_WIDTH)
@@ -69,6 +69,8 @@ rect(row.cell, "rpm", edge, -0.5, edge + 1.65, R_BAR + 4.82)
 row.x = edge + 1.65 - 0.8
 resistors(row, divider_bars() + [("AVSS", "AVSS", UNIT)], UNIT_WIDTH)
 mim(row, "RD", "AVSS", 45)
+mim(row, "VGEN", "AVSS", 50)
+mim(row, "VGEN", "AVSS", 50)
 
 # place the PMOS fold mirrors, then the follower bias, the stack source and the inverter
 row = new_row("pmos")

@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration every analog leaf is simulated on transistors from its schematic with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). The generator leaves expctl and expdiv are not drawn yet, so rows that the specification states with the generator extracted have only expcore extracted. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -129,8 +129,8 @@ The project needs the sky130A PDK under $PDK_ROOT, ngspice 45 with vlnggen, Veri
 On a fresh machine, two commands do all the set-up:
 
 ```
-make demo    # installs requirements.txt with pip, builds the SAR library, draws the generator core, runs the whole circuit at tt
-make test    # the tests, then the model and signoff run on signoff/expcore.toml and signoff/oroagc.toml (about 20 minutes on 8 cores)
+make demo    # installs requirements.txt with pip, builds the SAR library, draws the generator's three leaves, runs the whole circuit at tt
+make test    # the tests, then the model and signoff run on signoff/expcore.toml, expdiv.toml, expctl.toml and oroagc.toml
 ```
 
 `make demo` prints the gains at both ends of the span, the supply current, the calibration time, the trim words and the imbalance after trim.
@@ -140,13 +140,13 @@ make test    # the tests, then the model and signoff run on signoff/expcore.toml
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a leaf block (the generator in expctl, expcore and expdiv under expgen.sp), and oroagc_core.sp and oroagc.sp above them |
-| layout/ | The klayout.db script that draws expcore (`make gds`) |
+| layout/ | One klayout.db script for each generator leaf (expcore.py, expdiv.py, expctl.py) on the drawing helpers of drawing.py (`make gds`) |
 | rtl/ | The SAR and its d_cosim wrapper |
 | model/ | The Verilog-A model of the gain path (`make model` builds build/oroagc.osdi with OpenVAF) |
 | flow/ | The SAR's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks and the command benches (gainlin, model, recovery, fvfloop, and the SAR's sar_tb, sar_reset and sar_flow) |
 | oroagc/ | Measurement code: the dB-linearity extractor, the tone fit, the model's fits and the shared testbench sources |
-| signoff/ | Both configurations (oroagc.toml, kind models, and expcore.toml, kind analog), the locked limits and the pending list |
+| signoff/ | The configurations (oroagc.toml of kind models, and expcore.toml, expdiv.toml and expctl.toml of kind analog, the last two with the corners of leaf_corners.toml), the locked limits and the pending list |
 | tests/ | pytest tests, their cases, the SAR's SystemVerilog testbenches (tests/sar) and the planted faults |
 | scripts/ | Plots, the seeds and crossings records and the results table |
 | doc/ | The datasheet, the design review table, the design notes, the recorded attempts at open rows and the plots |
