@@ -13,7 +13,7 @@ oroagc is a variable-gain amplifier whose gain in dB is linear in a control volt
 
 ## Where the figures come from
 
-Unless a figure says otherwise, it comes from one `signoff run signoff/oroagc.toml` and one `signoff run signoff/expcore.toml` of this revision, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv). In the whole-IP runs every analog leaf is simulated on transistors from its schematic, with junction areas and estimated wire loads, except the generator core expcore, which is simulated from its extracted layout (capacitance only). The other generator leaves, expctl and expdiv, are not drawn yet, so the rows that the specification states with the generator extracted have only expcore extracted. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
+Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
 
 The three corners are:
 
@@ -205,19 +205,19 @@ The gain is set by starving the tail current, so the output's full scale falls w
 
 ## Area
 
-The drawn generator core expcore is 331 x 407 um, 134,670 um2 (expcore.area_um2 of `signoff run signoff/expcore.toml`). The routed SAR's die is 70 x 70 um, 4,900 um2 (sar_area), with 1,244 um2 of cells. The other blocks are not drawn. `make area` (scripts/area_estimate.py) estimates them from their device areas (MOS W x L x m, resistors and MIM capacitors W x L), with the drawn core's ratio of 7.5 between drawn area and device area:
+The generator's three leaves are drawn: expcore is 331 x 407 um (134,670 um2), expdiv 229 x 126 um (28,814 um2) and expctl 71 x 122 um (8,572 um2), from the area figures of `signoff run` on signoff/expcore.toml, expdiv.toml and expctl.toml. The routed SAR's die is 70 x 70 um, 4,900 um2 (sar_area), with 1,244 um2 of cells. The other blocks are not drawn. `make area` (scripts/area_estimate.py) estimates them from their device areas (MOS W x L x m, resistors and MIM capacitors W x L), with the drawn core's ratio of 7.5 between drawn area and device area:
 
 | Block | Device area (um2) | Estimated drawn area (um2) |
 |---|---|---|
 | bias | 442 | 3,315 |
-| expctl | 803 | 6,019 |
-| expdiv | 3,675 | 27,560 |
 | opamp | 6,954 | 52,154 |
 | vtoi | 327 | 2,454 |
 | gaincore | 2,584 | 19,380 |
 | comparator | 1,311 | 9,834 |
 
-With the drawn core and the SAR's die, the IP comes to about 260,000 um2, of which 120,700 um2 is the estimate for the blocks that are not drawn. These are estimates, not layouts: wiring between the blocks and the guard rings around them are not counted.
+With the drawn leaves and the SAR's die, the IP comes to about 264,000 um2, of which 87,100 um2 is the estimate for the blocks that are not drawn. These are estimates, not layouts: wiring between the blocks and the guard rings around them are not counted.
+
+![Generator layout](generator_layout.png)
 
 ## Logic
 
