@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+Note that the tables and figures of this revision's text are still those of the fresh-clone run of b08717d, in which only expcore was extracted and expdiv and expctl were simulated from their schematics; they have not yet been regenerated from the run with all three leaves extracted (signoff/pending and the design notes give that run's changed figures). The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|

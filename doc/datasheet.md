@@ -13,7 +13,7 @@ oroagc is a variable-gain amplifier whose gain in dB is linear in a control volt
 
 ## Where the figures come from
 
-Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
+Note that the tables and figures of this revision's text are still those of the fresh-clone run of b08717d, in which only expcore was extracted and expdiv and expctl were simulated from their schematics; they have not yet been regenerated from the run with all three leaves extracted (signoff/pending and the design notes give that run's changed figures). Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
 
 The three corners are:
 
