@@ -87,7 +87,7 @@ sar:
 # Datasheet plots and the area estimate
 PLOTS := build/plots
 CORNERS := tt,ss_cold,ff_hot
-VIEW := schematic, expcore extracted
+VIEW := schematic, generator extracted
 
 .PHONY: plot-gain plot-response plot-psrr plot-calibration area
 
@@ -102,7 +102,7 @@ plot-gain: setup cosim gds model
 		--extracted $(c)=$(PLOTS)/gainlin_extracted/spec/gainlin/$(c)/sweep.txt \
 		--model $(c)=$(PLOTS)/model/spec/model/$(c)/curves.txt) \
 		--label "schematic: signoff sim $(CONFIG) gainlin --corner $(CORNERS) --schematic" \
-		--label "extracted (expcore extracted, the rest schematic): signoff sim $(CONFIG) gainlin --corner $(CORNERS)" \
+		--label "extracted (expctl, expcore and expdiv extracted, the rest schematic): signoff sim $(CONFIG) gainlin --corner $(CORNERS)" \
 		--label "model: signoff sim $(CONFIG) model --corner $(CORNERS)"
 
 plot-response: setup gds

@@ -261,7 +261,8 @@ def main():
     (differential,), time = record_columns(folder / "tone.txt", 1)
     thd, fundamental = modelfit.thd_dbc(time, differential, TONE_HZ, 1 / TONE_HZ, TONE_PERIODS)
 
-    print("transistor curve: oroagc_core schematic with expcore extracted, GTRIM and OTRIM 10000, CAL low")
+    print("transistor curve: oroagc_core on the netlist that signoff gives (drawn leaves extracted, unless run with --schematic), "
+          "GTRIM and OTRIM 10000, CAL low")
     print("model curve: Verilog-A model/oroagc.va through OpenVAF, parameters fitted at this corner")
     print("gain at each control point from a +-0.5 mV differential step, checked against the 1 kHz AC gain at the bottom")
     print(f"1 kHz gain at the bottom: transistors {ac_t:.3f} dB, model {ac_m:.3f} dB")

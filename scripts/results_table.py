@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# The generator's three leaves, named as one where all three are drawn
+GENERATOR = ["expcore", "expctl", "expdiv"]
 VIEWS = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
 # Rows whose figure is not a simulation of the netlist that signoff names
 OWN_VIEWS = {"model_agreement": "model against {schematic}",
@@ -59,7 +61,8 @@ def main():
     rows, drawn = specs(args.config)
     # A configuration of kind models reports schematic while some of its leaves are drawn
     if drawn:
-        VIEWS["schematic"] = "schematic, " + ", ".join(drawn) + " extracted"
+        leaves = "generator" if sorted(drawn) == GENERATOR else ", ".join(drawn)
+        VIEWS["schematic"] = f"schematic, {leaves} extracted"
     found = defaultdict(list)
     views = defaultdict(set)
     with open(args.values, newline="") as handle:
