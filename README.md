@@ -13,97 +13,109 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-Note that the tables and figures of this revision's text are still those of the fresh-clone run of b08717d, in which only expcore was extracted and expdiv and expctl were simulated from their schematics; they have not yet been regenerated from the run with all three leaves extracted (signoff/pending and the design notes give that run's changed figures). The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, on 8 cores, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), on 8 cores, run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| gain_range | at least 30 dB | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
-| max_gain | at least 20 dB | 21.91 | 21.45 | 21.87 | schematic, expcore extracted |
-| db_linearity | at most 1.0 dB | 0.601 | 0.812 | 0.794 | schematic, expcore extracted |
-| range_40db | at least 40 dB (stretch) | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
-| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
-| imbalance_trimmed | -4 to 4 % | -1.982 to 0.8462 (16 seeds) | -1.743 to 0.6997 (16 seeds) | -3.122 to 0.8573 (16 seeds) | schematic, expcore extracted |
-| imbalance_untrimmed | printed (stretch) | -5.763 to 3.122 (16 seeds) | -6.084 to 3.3 (16 seeds) | -5.301 to 2.875 (16 seeds) | schematic, expcore extracted |
-| psrr_1k | at least 40 dB | 83.48 to 120.9 (16 seeds) |  |  | schematic, expcore extracted |
-| psrr_100k | at least 30 dB | 60.84 to 93.76 (16 seeds) |  |  | schematic, expcore extracted |
-| bandwidth | at least 100 kHz | 505.7 | 451.7 | 592.4 | schematic, expcore extracted |
-| supply_current | at most 80 uA | 67.01 |  |  | schematic, expcore extracted |
-| function_typical | at least 30 dB | 35.2 |  |  | schematic, expcore extracted |
-| function | at least 30 dB | 35.2 | 37.14 | 31.06 | schematic, expcore extracted |
-| loop_stability | at least 60 deg | 65.52 | 76.72 | 80.62 | schematic, expcore extracted |
-| startup | at most 20 us | 12.66 | 16.09 | 9.678 | schematic, expcore extracted |
-| model_agreement | at most 0.5 dB | 0.1373 | 0.2114 | 0.2615 | model against schematic, expcore extracted |
-| thd_model | at most -40 dBc (stretch) | -78.47 | -76.52 | -79.94 | model |
+| gain_range | at least 30 dB | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
+| max_gain | at least 20 dB | 21.86 | 22.1 | 21.4 | schematic, generator extracted |
+| db_linearity | at most 1.0 dB | 0.581 | 0.94 | 0.564 | schematic, generator extracted |
+| range_40db | at least 40 dB (stretch) | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.089 to 0.7961 (16 seeds) | -1.183 to 0.5649 (16 seeds) | -1.238 to 0.8749 (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.506 to 4.76 (16 seeds) | -5.821 to 4.493 (16 seeds) | -5.093 to 4.82 (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 86.01 to 122.4 (16 seeds) |  |  | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 61.08 to 92.34 (16 seeds) |  |  | schematic, generator extracted |
+| bandwidth | at least 100 kHz | 505.3 | 456.2 | 574.5 | schematic, generator extracted |
+| supply_current | at most 80 uA | 66.98 |  |  | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.32 |  |  | schematic, generator extracted |
+| function | at least 30 dB | 35.32 | 37.68 | 30.99 | schematic, generator extracted |
+| loop_stability | at least 60 deg | 72.4 | 89.73 | 64.18 | schematic, generator extracted |
+| startup | at most 20 us | 14.99 | 17.88 | 12.46 | schematic, generator extracted |
+| model_agreement | at most 0.5 dB | 0.1399 | 0.2278 | 0.1545 | model against schematic, generator extracted |
+| thd_model | at most -40 dBc (stretch) | -78.36 | -77.95 | -78.93 | model |
 | sar_bench | at most 0 | 0 |  |  | RTL |
 | sar_reset | at most 0 | 0 |  |  | RTL and synthesised netlist |
 | sar_route | at most 0 | 0 |  |  | routed SAR |
 | sar_setup | at least 0 ns | 96.34 |  |  | routed SAR |
 | sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
-| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
-| control_supply_current | at most 80 uA | 77.06 | 75.86 | 76.97 | schematic, expcore extracted |
-| mode_change | -0.3 to 0.3 % | 0.04363 | -0.007075 | 0.1634 | schematic, expcore extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -43.31 to 33.19 (16 seeds) | -30.74 to 59.11 (16 seeds) | -86.26 to 8.96 (16 seeds) | schematic, expcore extracted |
-| follower_stability | at least 60 deg | 69.01 | 71.29 | 66.82 | schematic, expcore extracted |
-| shifter_margin | at least 60 deg | 85.93 | 94.92 | 76.63 | schematic, expcore extracted |
-| return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
-| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3596 | schematic, expcore extracted |
-| return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
-| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
-| m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
-| sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
-| recovery_time | at most 10 us | 27.07 | 33.3 | 21.09 | schematic, expcore extracted |
-| whole_gain_top | 20 to 30 dB | 22.12 | 21.67 | 21.86 | schematic, expcore extracted |
-| whole_gain_bottom | -25 to -5 dB | -13.08 | -15.46 | -9.198 | schematic, expcore extracted |
+| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, generator extracted |
+| control_supply_current | at most 80 uA | 77.04 | 75.84 | 76.94 | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.04095 | 0.009181 | 0.1567 | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -47.38 to 35.98 (16 seeds) | -35.64 to 62.34 (16 seeds) | -59.29 to 43.26 (16 seeds) | schematic, generator extracted |
+| follower_stability | at least 60 deg | 69.01 | 71.25 | 66.82 | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 86.11 | 94.91 | 76.77 | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.3 | 69.55 | 69.82 | schematic, generator extracted |
+| shifter_stability | at most 1.0 dB | 0.06953 | 0 | 0.3566 | schematic, generator extracted |
+| return_stability | at most 0.8 | 0.3943 | 0.387 | 0.3918 | schematic, generator extracted |
+| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2954 | schematic, generator extracted |
+| m4_headroom | at least 0.18 V | 0.3046 | 0.3127 | 0.2815 | schematic, generator extracted |
+| sink_headroom | at least 0.33 V | 0.5866 | 0.4022 | 0.7878 | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.5 | 29.61 | 26.59 | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 22.19 | 21.52 | schematic, generator extracted |
+| whole_gain_bottom | -25 to -5 dB | -13.2 | -15.49 | -9.479 | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 |  |  | routed SAR |
-| noise_1k_top | printed (stretch) | 24.77 | 24.88 | 24.76 | schematic, expcore extracted |
-| noise_1k_bottom | printed (stretch) | 360.8 | 456.7 | 242.8 | schematic, expcore extracted |
-| noise_band_top | printed (stretch) | 2.079 | 2.081 | 2.097 | schematic, expcore extracted |
-| noise_band_bottom | printed (stretch) | 35.88 | 45.43 | 24.12 | schematic, expcore extracted |
-| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, expcore extracted |
-| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0115 | model fit to schematic, expcore extracted |
+| noise_1k_top | printed (stretch) | 24.81 | 24.44 | 25.45 | schematic, generator extracted |
+| noise_1k_bottom | printed (stretch) | 365.5 | 458.2 | 250.4 | schematic, generator extracted |
+| noise_band_top | printed (stretch) | 2.083 | 2.031 | 2.169 | schematic, generator extracted |
+| noise_band_bottom | printed (stretch) | 36.35 | 45.58 | 24.89 | schematic, generator extracted |
+| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, generator extracted |
+| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0106 | model fit to schematic, generator extracted |
 
-The drawn core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, shifter inputs at an AVSS-referred zero):
+Each drawn leaf of the generator on its own, from its extracted layout, in its own configuration. The core runs a 5-bit trim search on DC branch currents with its shifter inputs at an AVSS-referred zero. The divider's row is VGEN's largest departure from the ideal law at both span ends and zero with two bench currents into DA and DB. The control leaf's rows are VCP against VCREF during CAL with VCTL at either rail, and the clamp's two ends (VCP - VCREF in operation with VCTL at AVDD and at AVSS, in mV):
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted core |
-| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted core |
+| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted layout |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted layout |
 
-The core passes Magic and KLayout DRC and netgen LVS, is 331 x 407 um (134,670 um2), and its planted layout fault fails LVS. The whole IP has three planted faults, each caught in the run above: return_to_avss (R's return loses its VGEN/2 term) fails db_linearity, trim_word_reversed (the trim word reaches the core LSB first) fails model_k_balance, and sar_one_decision_short (the search stops one decision short) fails sar_bench.
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| divider_law | at most 0.8 dB | 0.5373 | 0.5668 | 0.6133 | extracted layout |
 
-The open rows are opamp_trimmed_offset (one die at ff_hot ends at -86 uV, beyond the +-1 mV of the trim), recovery_time (27 to 33 us against 10 us) and the stretch row range_40db, each with its attempts under doc/attempts. VGEN at the bottom of the span is 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step moves the bottom gain by 0.28, 0.41 and 0.16 dB, against an aim of 0.25 dB.
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| cal_hold | at most 50 uV | 0.1629 | 0.04878 | 18.7 | extracted layout |
+| clamp_high | printed (stretch) | 873.3 | 803.5 | 965.1 | extracted layout |
+| clamp_low | printed (stretch) | -398.7 | -433 | -360.6 | extracted layout |
+
+Each leaf passes signoff's DRC, netgen LVS and extraction: expcore is 331 x 407 um (134,670 um2, 112 devices), expdiv 229 x 126 um (28,814 um2, 53 devices) and expctl 71 x 122 um (8,572 um2, 34 devices). Each configuration has planted faults, each caught in the run above. In expcore, trim_lsb_on_dump (the LSB trim unit's drain drawn on AVSS) fails LVS. In expdiv, divider_replica_on_avss (the threshold replica's source drawn on AVSS) fails LVS, and divider_tap_one_unit_low (the replica returned one divider unit below the tap, in layout and schematic) fails divider_law. In expctl, expctl_clamp_well_on_avdd (the high clamp's well drawn on AVDD) fails LVS, and expctl_hold_gate_on_calb (the hold switch's NMOS gate on CAL's complement, in layout and schematic) fails cal_hold. The whole IP has three planted faults: return_to_avss (R's return loses its VGEN/2 term, in the schematic and the drawn divider) fails db_linearity, trim_word_reversed (the trim word reaches the core LSB first) fails model_k_balance, and sar_one_decision_short (the search stops one decision short) fails sar_bench.
+
+The open rows are opamp_trimmed_offset (one die at ss_cold ends at 62.34 uV, 0.34 uV past the limit of one trim step), recovery_time (25.5 to 29.6 us against 10 us) and the stretch row range_40db, each with its attempts under doc/attempts. VGEN at the bottom of the span is 1.87 mV at tt, 1.27 mV at ss_cold and 3.29 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step moves the bottom gain by 0.28, 0.41 and 0.16 dB, against an aim of 0.25 dB.
+
+![Generator layout](doc/generator_layout.png)
 
 ![Gain against control](doc/gain_vs_control.png)
 
-The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners.
+The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners. The plots were last drawn from the circuits and benches of af03596.
 
 ### Run time
 
-`.ci/run` in a fresh clone of commit b08717d, the last commit to change a bench, circuit or configuration (the tests, then both sign-off runs, faults included), took 16.9 minutes of wall time and 106.9 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit. The same runs take between a third less and a fifth more time as the machine's speed varies: fresh-clone runs of the commits before it, with the same figures, took 12.4 minutes and 77.3 CPU minutes (d8069b2), 13.7 and 82.0 (0772bff) and 15.6 and 95.2 (10d17de), and one local `signoff run` of each configuration took 20.0 minutes and 129.5 CPU minutes. The aim of 30 minutes of wall time holds in all of them. The aim of 100 CPU minutes holds in three of the five, so it is still listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
+`.ci/run` in a fresh clone of commit af03596 (`make demo`, the tests, then `signoff run` on the four configurations, faults included) took 20.1 minutes of wall time and 114.7 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit, and the same as those of the fresh-clone run of c4e48a1, the last commit before it to change a circuit, which took 18.5 minutes and 104.9 CPU minutes. The aim of 30 minutes of wall time holds. The aim of 100 CPU minutes does not, so it is listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md). The runs of earlier commits, with only expcore extracted, took 77.3 to 106.9 CPU minutes, and the machine's speed moves every run by up to a third.
 
-Wall time of the runs of each bench in the whole-IP run of the `.ci/run` of d8069b2, summed over its runs (each run is one ngspice or tool process, so this is close to its CPU time):
+Wall time of the runs of each bench in the whole-IP run of the `.ci/run` of af03596, summed over its runs (each run is one ngspice or tool process at a time, so this is close to its CPU time):
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| calibrate | 51 | 2200 | 43.1 |
-| recovery | 3 | 410 | 136.6 |
-| fvfloop | 3 | 347 | 115.6 |
-| gainlin | 3 | 189 | 62.9 |
-| psrr | 16 | 168 | 10.5 |
-| whole | 3 | 163 | 54.3 |
-| sar_flow | 1 | 77 | 77.2 |
-| model | 3 | 76 | 25.4 |
-| follower | 3 | 72 | 23.9 |
-| startup | 3 | 68 | 22.6 |
-| noise | 3 | 50 | 16.8 |
-| loop | 3 | 43 | 14.5 |
-| ctlsweep | 3 | 42 | 13.8 |
-| bandwidth | 3 | 34 | 11.3 |
-| modeshift | 3 | 23 | 7.6 |
-| sar_tb | 1 | 12 | 12.1 |
-| sar_reset | 1 | 7 | 7.2 |
+| calibrate | 51 | 3318 | 65.1 |
+| recovery | 3 | 587 | 195.8 |
+| fvfloop | 3 | 449 | 149.7 |
+| gainlin | 3 | 289 | 96.3 |
+| psrr | 16 | 242 | 15.1 |
+| whole | 3 | 233 | 77.8 |
+| follower | 3 | 128 | 42.8 |
+| model | 3 | 120 | 40.2 |
+| startup | 3 | 115 | 38.3 |
+| noise | 3 | 83 | 27.8 |
+| sar_flow | 1 | 82 | 82.1 |
+| loop | 3 | 79 | 26.3 |
+| ctlsweep | 3 | 57 | 19.1 |
+| bandwidth | 3 | 51 | 16.9 |
+| modeshift | 3 | 35 | 11.6 |
+| sar_tb | 1 | 16 | 15.7 |
+| sar_reset | 1 | 10 | 9.7 |
 
-The three planted faults took another 131 s of wall time (gainlin and the model bench at three corners, and sar_tb). gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from the revision before the held sweeps.
+The whole IP's three planted faults took another 182 s of wall time (gainlin and the model bench at three corners, and sar_tb), and the three leaf configurations about 80 s in all, their faults included. gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from a revision before the held sweeps, with only expcore extracted.
 
 ## Using the IP
 
@@ -115,12 +127,12 @@ The three planted faults took another 131 s of wall time (gainlin and the model 
 | VINP, VINN | input | Differential input, DC-coupled, common mode 0.9 V |
 | VOUTP, VOUTN | output | Differential output, 2 pF each, common mode rising with gain from AVSS |
 | VCTL | input | Gain control, referred to AVSS. Gain rises with VCTL - VCREF over +-0.15 V |
-| VCREF | output | Zero of the control, a quiet voltage referred to AVSS (0.45 V at tt, 0.49 V at ss_cold, 0.40 V at ff_hot). Load it with no DC current |
+| VCREF | output | Zero of the control, a quiet voltage referred to AVSS (0.45 V at tt, 0.50 V at ss_cold, 0.40 V at ff_hot). Load it with no DC current |
 | CLK | input | 1 MHz calibration clock |
 | RST_N | input | Active-low reset. Calibration starts when it rises |
 | DONE | output | High once both trim words are frozen |
 
-Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past the span the gain goes on to its end value and stays there: at tt it is flat at 23.4 dB from about VCREF + 0.2 V up to AVDD and at -20.8 dB near AVSS, and it never falls as VCTL rises (ctlsweep bench). The clamp in expctl is soft and only limits the current that the control pin draws; the gain's ends come from the quad and the converter's limit. The datasheet (doc/datasheet.md) gives the characteristics, the plots and the calibration sequence. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
+Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past the span the gain goes on to its end value and stays there: at tt it is flat at 23.4 dB from about VCREF + 0.2 V up to AVDD and at -20.9 dB near AVSS, and it never falls as VCTL rises (ctlsweep bench). The clamp in expctl is soft and only limits the current that the control pin draws; the gain's ends come from the quad and the converter's limit. The datasheet (doc/datasheet.md) gives the characteristics, the plots and the calibration sequence. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
 
 ## Set-up and commands
 

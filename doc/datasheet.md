@@ -13,7 +13,7 @@ oroagc is a variable-gain amplifier whose gain in dB is linear in a control volt
 
 ## Where the figures come from
 
-Note that the tables and figures of this revision's text are still those of the fresh-clone run of b08717d, in which only expcore was extracted and expdiv and expctl were simulated from their schematics; they have not yet been regenerated from the run with all three leaves extracted (signoff/pending and the design notes give that run's changed figures). Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl) of this revision, run by `.ci/run` in a fresh clone (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
+Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the tables' View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
 
 The three corners are:
 
@@ -59,57 +59,67 @@ The tables are made by scripts/results_table.py with --characteristics from the 
 
 | Row | Limit | Min | Typ | Max | Corners | View |
 |---|---|---|---|---|---|---|
-| gain_range | at least 30 dB | 31.06 | 34.98 | 36.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| max_gain | at least 20 dB | 21.45 | 21.91 | 21.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| db_linearity | at most 1.0 dB | 0.601 | 0.601 | 0.812 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| range_40db | at least 40 dB (stretch) | 31.06 | 34.98 | 36.91 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| imbalance_trimmed | -4 to 4 % | -3.122 | -1.982 to 0.8462 | 0.8573 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
-| imbalance_untrimmed | printed (stretch) | -6.084 | -5.763 to 3.122 | 3.3 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
-| psrr_1k | at least 40 dB | 83.48 | 83.48 to 120.9 | 120.9 | tt (16 seeds) | schematic, expcore extracted |
-| psrr_100k | at least 30 dB | 60.84 | 60.84 to 93.76 | 93.76 | tt (16 seeds) | schematic, expcore extracted |
-| bandwidth | at least 100 kHz | 451.7 | 505.7 | 592.4 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| supply_current | at most 80 uA | 67.01 | 67.01 | 67.01 | tt | schematic, expcore extracted |
-| function_typical | at least 30 dB | 35.2 | 35.2 | 35.2 | tt | schematic, expcore extracted |
-| function | at least 30 dB | 31.06 | 35.2 | 37.14 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| loop_stability | at least 60 deg | 65.52 | 65.52 | 80.62 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| startup | at most 20 us | 9.678 | 12.66 | 16.09 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| model_agreement | at most 0.5 dB | 0.1373 | 0.1373 | 0.2615 | tt, ss_cold, ff_hot | model against schematic, expcore extracted |
-| thd_model | at most -40 dBc (stretch) | -79.94 | -78.47 | -76.52 | tt, ss_cold, ff_hot | model |
+| gain_range | at least 30 dB | 30.88 | 35.05 | 37.58 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| max_gain | at least 20 dB | 21.4 | 21.86 | 22.1 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| db_linearity | at most 1.0 dB | 0.564 | 0.581 | 0.94 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| range_40db | at least 40 dB (stretch) | 30.88 | 35.05 | 37.58 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.238 | -1.089 to 0.7961 | 0.8749 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.821 | -5.506 to 4.76 | 4.82 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 86.01 | 86.01 to 122.4 | 122.4 | tt (16 seeds) | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 61.08 | 61.08 to 92.34 | 92.34 | tt (16 seeds) | schematic, generator extracted |
+| bandwidth | at least 100 kHz | 456.2 | 505.3 | 574.5 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| supply_current | at most 80 uA | 66.98 | 66.98 | 66.98 | tt | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.32 | 35.32 | 35.32 | tt | schematic, generator extracted |
+| function | at least 30 dB | 30.99 | 35.32 | 37.68 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| loop_stability | at least 60 deg | 64.18 | 72.4 | 89.73 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| startup | at most 20 us | 12.46 | 14.99 | 17.88 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| model_agreement | at most 0.5 dB | 0.1399 | 0.1399 | 0.2278 | tt, ss_cold, ff_hot | model against schematic, generator extracted |
+| thd_model | at most -40 dBc (stretch) | -78.93 | -78.36 | -77.95 | tt, ss_cold, ff_hot | model |
 | sar_bench | at most 0 | 0 | 0 | 0 | tt | RTL |
 | sar_reset | at most 0 | 0 | 0 | 0 | tt | RTL and synthesised netlist |
 | sar_route | at most 0 | 0 | 0 | 0 | tt | routed SAR |
 | sar_setup | at least 0 ns | 96.34 | 96.34 | 96.34 | tt | routed SAR |
 | sar_hold | at least 0 ns | 0.123 | 0.123 | 0.123 | tt | routed SAR |
-| control_monotonic | at least 1 | 1 | 1 | 1 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| control_supply_current | at most 80 uA | 75.86 | 77.06 | 77.06 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| mode_change | -0.3 to 0.3 % | -0.007075 | 0.04363 | 0.1634 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -86.26 | -43.31 to 33.19 | 59.11 | tt, ss_cold, ff_hot (16 seeds) | schematic, expcore extracted |
-| follower_stability | at least 60 deg | 66.82 | 69.01 | 71.29 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| shifter_margin | at least 60 deg | 76.63 | 85.93 | 94.92 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| return_margin | at least 60 deg | 67.33 | 67.49 | 68.52 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| shifter_stability | at most 1.0 dB | 0 | 0.06988 | 0.3596 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| return_stability | at most 0.8 | 0.3295 | 0.3421 | 0.348 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| m3_headroom | at least 0.25 V | 0.2959 | 0.3351 | 0.3595 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| m4_headroom | at least 0.18 V | 0.2817 | 0.3047 | 0.3124 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| sink_headroom | at least 0.33 V | 0.4018 | 0.5866 | 0.7879 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| recovery_time | at most 10 us | 21.09 | 27.07 | 33.3 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| whole_gain_top | 20 to 30 dB | 21.67 | 22.12 | 22.12 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| whole_gain_bottom | -25 to -5 dB | -15.46 | -13.08 | -9.198 | tt, ss_cold, ff_hot | schematic, expcore extracted |
+| control_monotonic | at least 1 | 1 | 1 | 1 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| control_supply_current | at most 80 uA | 75.84 | 77.04 | 77.04 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.009181 | 0.04095 | 0.1567 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -59.29 | -47.38 to 35.98 | 62.34 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| follower_stability | at least 60 deg | 66.82 | 69.01 | 71.25 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 76.77 | 86.11 | 94.91 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.3 | 69.3 | 69.82 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| shifter_stability | at most 1.0 dB | 0 | 0.06953 | 0.3566 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| return_stability | at most 0.8 | 0.387 | 0.3943 | 0.3943 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| m3_headroom | at least 0.25 V | 0.2954 | 0.3351 | 0.3595 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| m4_headroom | at least 0.18 V | 0.2815 | 0.3046 | 0.3127 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| sink_headroom | at least 0.33 V | 0.4022 | 0.5866 | 0.7878 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.5 | 25.5 | 29.61 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 21.52 | 22.12 | 22.19 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| whole_gain_bottom | -25 to -5 dB | -15.49 | -13.2 | -9.479 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 | 4900 | 4900 | tt | routed SAR |
-| noise_1k_top | printed (stretch) | 24.76 | 24.77 | 24.88 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| noise_1k_bottom | printed (stretch) | 242.8 | 360.8 | 456.7 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| noise_band_top | printed (stretch) | 2.079 | 2.079 | 2.097 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| noise_band_bottom | printed (stretch) | 24.12 | 35.88 | 45.43 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| bandwidth_bottom | printed (stretch) | 402.9 | 449.9 | 512.3 | tt, ss_cold, ff_hot | schematic, expcore extracted |
-| model_k_balance | -0.05 to 0.05 | -0.0009 | 0.0006 | 0.0115 | tt, ss_cold, ff_hot | model fit to schematic, expcore extracted |
+| noise_1k_top | printed (stretch) | 24.44 | 24.81 | 25.45 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| noise_1k_bottom | printed (stretch) | 250.4 | 365.5 | 458.2 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| noise_band_top | printed (stretch) | 2.031 | 2.083 | 2.169 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| noise_band_bottom | printed (stretch) | 24.89 | 36.35 | 45.58 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| bandwidth_bottom | printed (stretch) | 402.9 | 449.9 | 512.3 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| model_k_balance | -0.05 to 0.05 | -0.0009 | 0.0006 | 0.0106 | tt, ss_cold, ff_hot | model fit to schematic, generator extracted |
 
-The drawn generator core on its own, from its extracted layout (a 5-bit trim search on DC branch currents, both shifter inputs at an AVSS-referred zero):
+Each drawn leaf of the generator on its own, from its extracted layout. The core runs a 5-bit trim search on DC branch currents with both shifter inputs at an AVSS-referred zero. The divider's row is VGEN's largest departure from the ideal law at both span ends and zero, with two bench currents into DA and DB. The control leaf's rows are VCP against VCREF during CAL with VCTL at either rail (cal_hold), and VCP - VCREF in operation with VCTL at AVDD and at AVSS (clamp_high, clamp_low, in mV):
 
 | Row | Limit | Min | Typ | Max | Corners | View |
 |---|---|---|---|---|---|---|
-| core_imbalance_trimmed | -4 to 4 % | -0.5783 | -0.5229 to -0.0023 | -0.0012 | tt, ss_cold, ff_hot (16 seeds) | extracted core |
-| core_imbalance_untrimmed | printed (stretch) | -5.304 | -5.304 to 6.587 | 7.014 | tt, ss_cold, ff_hot (16 seeds) | extracted core |
+| core_imbalance_trimmed | -4 to 4 % | -0.5783 | -0.5229 to -0.0023 | -0.0012 | tt, ss_cold, ff_hot (16 seeds) | extracted layout |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 | -5.304 to 6.587 | 7.014 | tt, ss_cold, ff_hot (16 seeds) | extracted layout |
+
+| Row | Limit | Min | Typ | Max | Corners | View |
+|---|---|---|---|---|---|---|
+| divider_law | at most 0.8 dB | 0.5373 | 0.5373 | 0.6133 | tt, ss_cold, ff_hot | extracted layout |
+
+| Row | Limit | Min | Typ | Max | Corners | View |
+|---|---|---|---|---|---|---|
+| cal_hold | at most 50 uV | 0.04878 | 0.1629 | 18.7 | tt, ss_cold, ff_hot | extracted layout |
+| clamp_high | printed (stretch) | 803.5 | 873.3 | 965.1 | tt, ss_cold, ff_hot | extracted layout |
+| clamp_low | printed (stretch) | -433 | -398.7 | -360.6 | tt, ss_cold, ff_hot | extracted layout |
 
 The gain range, line error and the widest range within 1 dB (the stretch row range_40db) come from a control sweep of 31 points over the span after a calibration transient. The gain at each control point is read from a step of +-0.5 mV on the input, held long enough to settle, and the bench checks it against an AC analysis at 1 kHz at both ends of the span (within 0.01 dB). The output pole lies near 500 kHz, so the two are the same gain.
 
@@ -117,9 +127,9 @@ The gain range, line error and the widest range within 1 dB (the stretch row ran
 
 ![Gain against control](gain_vs_control.png)
 
-The gain rises by 34.98 dB over the span at tt, 36.91 dB at ss_cold and 31.06 dB at ff_hot, with a largest deviation from a straight line of 0.601, 0.812 and 0.794 dB and a slope of 120, 128 and 108 dB/V. The maximum gain, at the top of the span, is 21.91, 21.45 and 21.87 dB. The specification's law has k = 0.2. The model's fit of the generator's branch currents gives a realized k (kA and kB in the model's table) of about 0.40 at tt, 0.38 at ss_cold and 0.44 at ff_hot, because the quad works in moderate inversion, and the gain core's pair leaves weak inversion toward the top of the span, so the range is narrower than the law with k = 0.2 would give over the same span. The range held within 1 dB of a line (range_40db, a stretch row) is the whole span at every corner, and it is short of 40 dB.
+The gain rises by 35.05 dB over the span at tt, 37.58 dB at ss_cold and 30.88 dB at ff_hot, with a largest deviation from a straight line of 0.581, 0.940 and 0.564 dB and a slope of 120, 131 and 106 dB/V. The maximum gain, at the top of the span, is 21.86, 22.10 and 21.40 dB. The specification's law has k = 0.2. The model's fit of the generator's branch currents gives a realized k (kA and kB in the model's table) of about 0.40 at tt, 0.38 at ss_cold and 0.44 to 0.45 at ff_hot, because the quad works in moderate inversion, and the gain core's pair leaves weak inversion toward the top of the span, so the range is narrower than the law with k = 0.2 would give over the same span. The range held within 1 dB of a line (range_40db, a stretch row) is the whole span at every corner, and it is short of 40 dB.
 
-The plot shows the schematic view (expcore from its schematic), the extracted view (expcore extracted) and the model at each corner, from `make plot-gain`. The transistor curves are after calibration, and the model's is fitted with both words at mid code. The gain at the bottom of the span rests on VGEN of only 1.9 mV at tt, 1.3 mV at ss_cold and 3.4 mV at ff_hot, so one op-amp trim step (62 uV) moves the bottom gain by 0.28, 0.41 and 0.16 dB (vgen_floor under Open items).
+The plot shows the schematic view (every block from its schematic), the extracted view (the generator's three leaves extracted) and the model at each corner, from `make plot-gain`. The transistor curves are after calibration, and the model's is fitted with both words at mid code. The gain at the bottom of the span rests on VGEN of only 1.87 mV at tt, 1.27 mV at ss_cold and 3.29 mV at ff_hot, so one op-amp trim step (62 uV) moves the bottom gain by 0.28, 0.41 and 0.16 dB (vgen_floor under Open items).
 
 Past the span the gain keeps rising to its end value and then stays there as VCTL goes up to AVDD, and it never falls as VCTL rises (control_monotonic). The largest AVDD current with VCTL anywhere from AVSS to AVDD is listed as control_supply_current. At tt the gain reaches its end value, 23.4 dB, about 0.2 V above VCREF, and stays there up to AVDD (ctlsweep). The clamp in expctl is soft: the control that reaches the quad is 0.29 V from VCREF when VCTL is 0.30 V from it (model bench at tt), so the clamp mainly limits the current that the control pin draws.
 
@@ -127,13 +137,13 @@ Past the span the gain keeps rising to its end value and then stays there as VCT
 
 ![Gain against frequency](gain_vs_frequency.png)
 
-The -3 dB bandwidth is 505.7 kHz at tt, 451.7 kHz at ss_cold and 592.4 kHz at ff_hot at the top of the span (bandwidth), and 449.9, 402.9 and 512.3 kHz at the bottom (bandwidth_bottom). It is set by the load resistors RL with the 2 pF load and the pair's own capacitance. The plot is from `make plot-response` (the bandwidth deck at tt, both words at mid code).
+The -3 dB bandwidth is 505.3 kHz at tt, 456.2 kHz at ss_cold and 574.5 kHz at ff_hot at the top of the span (bandwidth), and 449.9, 402.9 and 512.3 kHz at the bottom (bandwidth_bottom). It is set by the load resistors RL with the 2 pF load and the pair's own capacitance. The plot is from `make plot-response` (the bandwidth deck at tt, both words at mid code).
 
 ## Supply rejection
 
 ![PSRR against frequency](psrr_vs_frequency.png)
 
-Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 83.5 dB or more at 1 kHz (psrr_1k) and 60.8 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, near 246 dB.
+Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 86.0 dB or more at 1 kHz (psrr_1k) and 61.1 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, 224 to 283 dB over the plot's band.
 
 ## Noise
 
@@ -141,12 +151,12 @@ Noise is estimated from a small-signal .noise analysis (benches/noise.sp, `.opti
 
 | Figure | Control | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Input-referred density at 1 kHz (noise_1k_top, noise_1k_bottom) | top of the span | 24.77 | 24.88 | 24.76 | nV/rtHz |
-| | bottom of the span | 360.8 | 456.7 | 242.8 | nV/rtHz |
-| Input-referred, 100 Hz to 10 kHz, rms (noise_band_top, noise_band_bottom) | top of the span | 2.079 | 2.081 | 2.097 | uV |
-| | bottom of the span | 35.88 | 45.43 | 24.12 | uV |
+| Input-referred density at 1 kHz (noise_1k_top, noise_1k_bottom) | top of the span | 24.81 | 24.44 | 25.45 | nV/rtHz |
+| | bottom of the span | 365.5 | 458.2 | 250.4 | nV/rtHz |
+| Input-referred, 100 Hz to 10 kHz, rms (noise_band_top, noise_band_bottom) | top of the span | 2.083 | 2.031 | 2.169 | uV |
+| | bottom of the span | 36.35 | 45.58 | 24.89 | uV |
 
-At the bottom of the span the gain is -13.4 dB at tt with both words at mid code, so the output noise, referred back through that gain, gives about 15 times the input-referred noise of the top. An AGC uses the bottom of the span for loud inputs, where this matters least.
+At the bottom of the span the gain is -13.5 dB at tt with both words at mid code (model bench, transistor curve), so the output noise, referred back through that gain, gives about 15 times the input-referred noise of the top. An AGC uses the bottom of the span for loud inputs, where this matters least.
 
 ## Calibration
 
@@ -160,7 +170,7 @@ During reset CAL is high and both trim words are 10000. The hold switch ties the
 | Search started, STROBE in each low half cycle from here | 2nd rising edge | |
 | Decisions on GTRIM and OTRIM, MSB first | 3rd to 7th rising edge | |
 | DONE high, CAL low, words frozen | 8th rising edge | 7.50 us at every corner (cal_time) |
-| Gain within 0.5 dB of its final value at both span ends | | 27.1 us at tt, 33.3 us at ss_cold, 21.1 us at ff_hot (recovery_time, open) |
+| Gain within 0.5 dB of its final value at both span ends | | 25.5 us at tt, 29.6 us at ss_cold, 26.6 us at ff_hot (recovery_time, open) |
 
 Hold RST_N low for 20 us after AVDD is up. CLK may stop once DONE is high. The gain needs more time than DONE to settle (recovery_time in the table), because the converter loop at the bottom of the span is slow, so an AGC should start its loop at that time, not at DONE.
 
@@ -172,21 +182,21 @@ The model's agreement with the transistors over the span and its fitted paramete
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest gain difference over the span, err_db (dB) | 0.1373 | 0.2114 | 0.2615 |
-| THD at 100 mVpp out, top of the span, thd_dbc (dBc) | -78.47 | -76.52 | -79.94 |
-| IQ (uA) | 2.0234 | 2.0817 | 1.9323 |
-| Vov (V) | 0.1783 | 0.1653 | 0.1972 |
-| kA | 0.4038 | 0.3764 | 0.4385 |
-| kB | 0.4045 | 0.3755 | 0.4500 |
-| kB - kA, model_k_balance | 0.0006 | -0.0009 | 0.0115 |
-| beta5 R (1/V) | 58.12 | 72.37 | 42.41 |
-| delta (mV) | 16.23 | 19.65 | 10.96 |
+| Largest gain difference over the span, err_db (dB) | 0.1399 | 0.2278 | 0.1545 |
+| THD at 100 mVpp out, top of the span, thd_dbc (dBc) | -78.36 | -77.95 | -78.93 |
+| IQ (uA) | 2.0232 | 2.0809 | 1.9336 |
+| Vov (V) | 0.1783 | 0.1654 | 0.1972 |
+| kA | 0.4038 | 0.3764 | 0.4380 |
+| kB | 0.4044 | 0.3755 | 0.4486 |
+| kB - kA, model_k_balance | 0.0006 | -0.0009 | 0.0106 |
+| beta5 R (1/V) | 59.03 | 74.06 | 42.74 |
+| delta (mV) | 15.44 | 12.88 | 22.71 |
 | Rs (kOhm) | 34.39 | 38.52 | 30.24 |
 | Tail current limit (uA) | 12.10 | 11.42 | 12.16 |
 | RL (kOhm) | 160.2 | 178.1 | 141.4 |
-| n at zero tail, and its square-root and linear terms | 1.416, 0.371, -0.052 | 1.405, 0.472, -0.074 | 1.442, 0.241, -0.030 |
-| Cout (fF) | 245.5 | 248.9 | 247.4 |
-| VCREF (V) | 0.4472 | 0.4948 | 0.3950 |
+| n at zero tail, and its square-root and linear terms | 1.416, 0.371, -0.052 | 1.407, 0.468, -0.072 | 1.441, 0.242, -0.028 |
+| Cout (fF) | 245.2 | 252.0 | 241.6 |
+| VCREF (V) | 0.4523 | 0.5004 | 0.3995 |
 
 The divider's parameters take up what the square law misses in the quad, so R and beta5 are effective values, not the drawn ones. The slope factor n of the gain core is fitted with terms in the square root and in the tail current, because the pair moves from weak toward moderate inversion over the span.
 
@@ -195,13 +205,13 @@ The model's THD comes from the tanh of its gain core alone, so it stands for no 
 Load the OSDI file before the netlist is read, with `pre_osdi build/oroagc.osdi` in the control section, and give the instance a model card with the printed parameters of the corner:
 
 ```
-.model agc oroagc vcref=0.4472 iq=2.02e-6 vov=0.178 ...
+.model agc oroagc vcref=0.4523 iq=2.02e-6 vov=0.178 ...
 nagc avdd 0 vinp vinn voutp voutn vctl vcref agc
 ```
 
 ## Output limits
 
-The gain is set by starving the tail current, so the output's full scale falls with the gain while the pair's input range does not grow. The output common mode is half the tail current times RL: 8.8 mV at the bottom of the span and 0.737 V at the top at tt, 6.1 mV and 0.655 V at ss_cold, and 15.9 mV and 0.859 V at ff_hot (recovery bench, final_common_bottom_v and final_common_top_v, with the calibrated words). At the bottom each output can therefore move by only about 18 mV, so 100 mVpp of differential output is only available over the upper part of the span. The pair's own offset reaches the output multiplied by the gain, and a detector or ADC that follows must accept the common mode's whole range. These limits are not yet measured as rows, and they are listed under Open items.
+The gain is set by starving the tail current, so the output's full scale falls with the gain while the pair's input range does not grow. The output common mode is half the tail current times RL: 8.7 mV at the bottom of the span and 0.732 V at the top at tt, 6.0 mV and 0.717 V at ss_cold, and 15.3 mV and 0.779 V at ff_hot (recovery bench, final_common_bottom_v and final_common_top_v, with the calibrated words). At the bottom each output can therefore move by only about 18 mV, so 100 mVpp of differential output is only available over the upper part of the span. The pair's own offset reaches the output multiplied by the gain, and a detector or ADC that follows must accept the common mode's whole range. These limits are not yet measured as rows, and they are listed under Open items.
 
 ## Area
 
@@ -239,55 +249,55 @@ Every row of the specification and of the project, with its figure at each corne
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| gain_range | at least 30 dB | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
-| max_gain | at least 20 dB | 21.91 | 21.45 | 21.87 | schematic, expcore extracted |
-| db_linearity | at most 1.0 dB | 0.601 | 0.812 | 0.794 | schematic, expcore extracted |
-| range_40db | at least 40 dB (stretch) | 34.98 | 36.91 | 31.06 | schematic, expcore extracted |
-| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, expcore extracted |
-| imbalance_trimmed | -4 to 4 % | -1.982 to 0.8462 (16 seeds) | -1.743 to 0.6997 (16 seeds) | -3.122 to 0.8573 (16 seeds) | schematic, expcore extracted |
-| imbalance_untrimmed | printed (stretch) | -5.763 to 3.122 (16 seeds) | -6.084 to 3.3 (16 seeds) | -5.301 to 2.875 (16 seeds) | schematic, expcore extracted |
-| psrr_1k | at least 40 dB | 83.48 to 120.9 (16 seeds) |  |  | schematic, expcore extracted |
-| psrr_100k | at least 30 dB | 60.84 to 93.76 (16 seeds) |  |  | schematic, expcore extracted |
-| bandwidth | at least 100 kHz | 505.7 | 451.7 | 592.4 | schematic, expcore extracted |
-| supply_current | at most 80 uA | 67.01 |  |  | schematic, expcore extracted |
-| function_typical | at least 30 dB | 35.2 |  |  | schematic, expcore extracted |
-| function | at least 30 dB | 35.2 | 37.14 | 31.06 | schematic, expcore extracted |
-| loop_stability | at least 60 deg | 65.52 | 76.72 | 80.62 | schematic, expcore extracted |
-| startup | at most 20 us | 12.66 | 16.09 | 9.678 | schematic, expcore extracted |
-| model_agreement | at most 0.5 dB | 0.1373 | 0.2114 | 0.2615 | model against schematic, expcore extracted |
-| thd_model | at most -40 dBc (stretch) | -78.47 | -76.52 | -79.94 | model |
+| gain_range | at least 30 dB | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
+| max_gain | at least 20 dB | 21.86 | 22.1 | 21.4 | schematic, generator extracted |
+| db_linearity | at most 1.0 dB | 0.581 | 0.94 | 0.564 | schematic, generator extracted |
+| range_40db | at least 40 dB (stretch) | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
+| cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.089 to 0.7961 (16 seeds) | -1.183 to 0.5649 (16 seeds) | -1.238 to 0.8749 (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.506 to 4.76 (16 seeds) | -5.821 to 4.493 (16 seeds) | -5.093 to 4.82 (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 86.01 to 122.4 (16 seeds) |  |  | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 61.08 to 92.34 (16 seeds) |  |  | schematic, generator extracted |
+| bandwidth | at least 100 kHz | 505.3 | 456.2 | 574.5 | schematic, generator extracted |
+| supply_current | at most 80 uA | 66.98 |  |  | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.32 |  |  | schematic, generator extracted |
+| function | at least 30 dB | 35.32 | 37.68 | 30.99 | schematic, generator extracted |
+| loop_stability | at least 60 deg | 72.4 | 89.73 | 64.18 | schematic, generator extracted |
+| startup | at most 20 us | 14.99 | 17.88 | 12.46 | schematic, generator extracted |
+| model_agreement | at most 0.5 dB | 0.1399 | 0.2278 | 0.1545 | model against schematic, generator extracted |
+| thd_model | at most -40 dBc (stretch) | -78.36 | -77.95 | -78.93 | model |
 | sar_bench | at most 0 | 0 |  |  | RTL |
 | sar_reset | at most 0 | 0 |  |  | RTL and synthesised netlist |
 | sar_route | at most 0 | 0 |  |  | routed SAR |
 | sar_setup | at least 0 ns | 96.34 |  |  | routed SAR |
 | sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
-| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, expcore extracted |
-| control_supply_current | at most 80 uA | 77.06 | 75.86 | 76.97 | schematic, expcore extracted |
-| mode_change | -0.3 to 0.3 % | 0.04363 | -0.007075 | 0.1634 | schematic, expcore extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -43.31 to 33.19 (16 seeds) | -30.74 to 59.11 (16 seeds) | -86.26 to 8.96 (16 seeds) | schematic, expcore extracted |
-| follower_stability | at least 60 deg | 69.01 | 71.29 | 66.82 | schematic, expcore extracted |
-| shifter_margin | at least 60 deg | 85.93 | 94.92 | 76.63 | schematic, expcore extracted |
-| return_margin | at least 60 deg | 67.49 | 67.33 | 68.52 | schematic, expcore extracted |
-| shifter_stability | at most 1.0 dB | 0.06988 | 0 | 0.3596 | schematic, expcore extracted |
-| return_stability | at most 0.8 | 0.3421 | 0.348 | 0.3295 | schematic, expcore extracted |
-| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2959 | schematic, expcore extracted |
-| m4_headroom | at least 0.18 V | 0.3047 | 0.3124 | 0.2817 | schematic, expcore extracted |
-| sink_headroom | at least 0.33 V | 0.5866 | 0.4018 | 0.7879 | schematic, expcore extracted |
-| recovery_time | at most 10 us | 27.07 | 33.3 | 21.09 | schematic, expcore extracted |
-| whole_gain_top | 20 to 30 dB | 22.12 | 21.67 | 21.86 | schematic, expcore extracted |
-| whole_gain_bottom | -25 to -5 dB | -13.08 | -15.46 | -9.198 | schematic, expcore extracted |
+| control_monotonic | at least 1 | 1 | 1 | 1 | schematic, generator extracted |
+| control_supply_current | at most 80 uA | 77.04 | 75.84 | 76.94 | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.04095 | 0.009181 | 0.1567 | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -47.38 to 35.98 (16 seeds) | -35.64 to 62.34 (16 seeds) | -59.29 to 43.26 (16 seeds) | schematic, generator extracted |
+| follower_stability | at least 60 deg | 69.01 | 71.25 | 66.82 | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 86.11 | 94.91 | 76.77 | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.3 | 69.55 | 69.82 | schematic, generator extracted |
+| shifter_stability | at most 1.0 dB | 0.06953 | 0 | 0.3566 | schematic, generator extracted |
+| return_stability | at most 0.8 | 0.3943 | 0.387 | 0.3918 | schematic, generator extracted |
+| m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2954 | schematic, generator extracted |
+| m4_headroom | at least 0.18 V | 0.3046 | 0.3127 | 0.2815 | schematic, generator extracted |
+| sink_headroom | at least 0.33 V | 0.5866 | 0.4022 | 0.7878 | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.5 | 29.61 | 26.59 | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 22.19 | 21.52 | schematic, generator extracted |
+| whole_gain_bottom | -25 to -5 dB | -13.2 | -15.49 | -9.479 | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 |  |  | routed SAR |
-| noise_1k_top | printed (stretch) | 24.77 | 24.88 | 24.76 | schematic, expcore extracted |
-| noise_1k_bottom | printed (stretch) | 360.8 | 456.7 | 242.8 | schematic, expcore extracted |
-| noise_band_top | printed (stretch) | 2.079 | 2.081 | 2.097 | schematic, expcore extracted |
-| noise_band_bottom | printed (stretch) | 35.88 | 45.43 | 24.12 | schematic, expcore extracted |
-| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, expcore extracted |
-| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0115 | model fit to schematic, expcore extracted |
+| noise_1k_top | printed (stretch) | 24.81 | 24.44 | 25.45 | schematic, generator extracted |
+| noise_1k_bottom | printed (stretch) | 365.5 | 458.2 | 250.4 | schematic, generator extracted |
+| noise_band_top | printed (stretch) | 2.083 | 2.031 | 2.169 | schematic, generator extracted |
+| noise_band_bottom | printed (stretch) | 36.35 | 45.58 | 24.89 | schematic, generator extracted |
+| bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, generator extracted |
+| model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0106 | model fit to schematic, generator extracted |
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted core |
-| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted core |
+| core_imbalance_trimmed | -4 to 4 % | -0.5229 to -0.0023 (16 seeds) | -0.5731 to -0.0012 (16 seeds) | -0.5783 to -0.0173 (16 seeds) | extracted layout |
+| core_imbalance_untrimmed | printed (stretch) | -5.304 to 6.587 (16 seeds) | -5.282 to 7.014 (16 seeds) | -5.193 to 6.141 (16 seeds) | extracted layout |
 
 ## Open items
 
@@ -295,16 +305,15 @@ Every row that is not met and every part of the specification that is not built 
 
 | Item | Reason |
 |---|---|
-| oroagc:spec:opamp_trimmed_offset | -86.3 uV on ff_hot seed 15 against +-62 uV, read in operation at zero control 16 us after DONE; that die ends at OTRIM 11111, its offset beyond the +-1 mV of the trim, so no decision can mend it; the other 15 dice at ff_hot lie between -54.7 and 9.0 uV, and tt (-43.3 to 33.2) and ss_cold (-30.7 to 59.1) are met; three attempts are recorded in doc/attempts/opamp-trimmed-offset.md |
-| oroagc:spec:recovery_time | 33.3 us at ss_cold (27.1 at tt, 21.1 at ff_hot) against 10 us; the converter loop crosses unity near 25 kHz at the bottom of the span and the control-side shifter settles at about 120 kHz after CAL falls; three attempts are recorded in doc/attempts/recovery-time.md |
-| expdiv_layout | expdiv (branch steering, fold mirrors, R, M5, the divider and the return follower) is not drawn; it and expctl are simulated from their schematics with junction areas, and the rows that the specification states with the generator extracted have only expcore extracted |
-| vgen_floor | one 62 uV op-amp trim step moves the bottom gain by 0.28 dB at tt and 0.41 dB at ss_cold (0.16 at ff_hot) against 0.25 dB; VGEN at the bottom is 1.9, 1.3 and 3.4 mV, held down by M5's triode edge at the top of the span; four attempts are recorded in doc/attempts/vgen-floor.md |
-| core_wire_loads | the estimated wire loads of oroagc_core stay on the nets between blocks (VGEN, VSRC, OPOUT, TAIL, the outputs, ISNA, ISNB, VCREF, VBN, VBP); expcore's own nets are extracted |
-| range_40db | stretch row, not met: 31.1 dB at ff_hot (35.0 at tt, 36.9 at ss_cold) against 40 dB; printed, gates nothing |
+| oroagc:spec:opamp_trimmed_offset | 62.34 uV on ss_cold seed 9 against +-62 uV (48 values from -59.29 to 62.34) in a fresh-clone .ci/run with the three generator leaves extracted; the extracted leaves draw their own mismatch, so the seeds are other dice than before, and the worst die is 0.34 uV past the limit; three attempts are recorded in doc/attempts/opamp-trimmed-offset.md |
+| oroagc:spec:recovery_time | 29.6 us at ss_cold (25.5 at tt, 26.6 at ff_hot) against 10 us with the generator extracted; the converter loop crosses unity near 25 kHz at the bottom of the span; three attempts are recorded in doc/attempts/recovery-time.md |
+| vgen_floor | one 62 uV op-amp trim step moves the bottom gain by 0.28 dB at tt and 0.41 dB at ss_cold (0.16 at ff_hot) against 0.25 dB; VGEN at the bottom is 1.87, 1.27 and 3.29 mV in the fresh-clone run with the generator extracted, held down by M5's triode edge at the top of the span; four attempts are recorded in doc/attempts/vgen-floor.md |
+| core_wire_loads | the estimated wire loads of oroagc_core stay on the nets between blocks (VGEN, VSRC, OPOUT, TAIL, the outputs, ISNA, ISNB, VCREF, VBN, VBP), because the blocks are not placed together; the three generator leaves' own nets are extracted, and the other blocks are simulated from their schematics with junction areas |
+| range_40db | stretch row, not met: 30.9 dB at ff_hot (35.1 at tt, 37.6 at ss_cold) against 40 dB with the generator extracted; printed, gates nothing |
 | gainlin_seeds | make seeds (doc/seeds.md): 1 of 16 seeds at tt misses the line error, 1.18 dB on seed 13; range and maximum gain hold on every seed |
 | crossing_ff_cold | make crossings (doc/crossings.md): db_linearity 1.50 dB at ff, 1.9 V, 0 C; at the top of the span VGEN is 192 mV and the converter reaches its current limit (VSRC 176 mV, op-amp output at AVDD), so the top gain compresses; the tail follows 1/(beta5 R Rs) and the fast, low-resistor crossings reach the limit; not mended and not yet a row |
 | crossing_ss_hot | make crossings: m3_headroom 0.219 V against 0.25 V at ss, 1.7 V, 70 C; not mended and not yet a row |
 | crossing_ss_rc_low | make crossings: the loop bench finds no unity crossing at the top of the span at ss_rc_low, ff_cold and ff_hot_lv, where VGEN is 181 to 192 mV and the converter sits at its current limit or the op-amp output within 25 mV of AVDD, so the loop has no gain there; the bottom of the span has 88 degrees at all three; not mended |
-| ci_cpu_time | .ci/run in a fresh clone of b08717d took 16.9 minutes of wall time and 106.9 CPU minutes on 8 cores, past the aim of 100; fresh-clone runs of earlier commits with the same figures took 77.3, 82.0 and 95.2 CPU minutes and a local signoff run of both configurations 129.5; the machine's speed moves every run by up to a third, and the 51 calibration transients are about half of it, so the aim is not shown to hold on every run; seven attempts are recorded in doc/attempts/ci-cpu-time.md |
+| ci_cpu_time | .ci/run in a fresh clone of af03596, with the generator's three leaves extracted, took 20.1 minutes of wall time and 114.7 CPU minutes on 8 cores, past the aim of 100, and 18.5 and 104.9 on c4e48a1 with the same figures; the 51 calibration transients take 55 CPU minutes of it (65 CPU s a run with eight at once); earlier commits took 77.3 to 106.9 with only expcore extracted, and the machine's speed moves every run by up to a third; eight attempts are recorded in doc/attempts/ci-cpu-time.md |
 | output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |
 | strobe_gating_check | STROBE is a clock gated in logic (searching and not CLK); OpenSTA infers no clock-gating check on that gate, so the flow's slacks do not cover it; one routed run, read by hand, had the enable settle about 0.5 ns before the clock edge at the fast corner; no row checks it |
