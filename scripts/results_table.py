@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # The generator's three leaves, named as one where all three are drawn
-GENERATOR = ["expcore", "expctl", "expdiv"]
+GENERATOR = {"expcore", "expctl", "expdiv"}
 VIEWS = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
 # Rows whose figure is not a simulation of the netlist that signoff names
 OWN_VIEWS = {"model_agreement": "model against {schematic}",
@@ -61,7 +61,7 @@ def main():
     rows, drawn = specs(args.config)
     # A configuration of kind models reports schematic while some of its leaves are drawn
     if drawn:
-        leaves = "generator" if sorted(drawn) == GENERATOR else ", ".join(drawn)
+        leaves = "generator" if set(drawn) == GENERATOR else ", ".join(drawn)
         VIEWS["schematic"] = f"schematic, {leaves} extracted"
     found = defaultdict(list)
     views = defaultdict(set)

@@ -1,6 +1,6 @@
 # CPU time of the whole sign-off
 
-The whole sign-off (`signoff run` on each configuration in signoff/, faults included) is aimed at 30 minutes of wall time on 8 cores and 100 CPU minutes in all, so that it also lands on a machine with 2 cores. The wall time is met. The CPU aim is met in some runs and not in others, with every figure the same: `.ci/run` in a fresh clone took 114.7 CPU minutes (20.1 minutes of wall time) on commit af03596 and 104.9 (18.5 minutes) on c4e48a1, both with the generator's three leaves extracted and with the same figures, 106.9 CPU minutes (16.9 minutes of wall time) on commit b08717d, 82.0 on 0772bff, 77.3 on d8069b2 and 95.2 on 10d17de, and a local `signoff run` of both configurations took 129.5 (20.0 minutes). The machine's speed moves the whole run by up to a third. The calibration transients are the largest part: 51 of them (the nominal die and 16 mismatch seeds at each corner, which the locked rows ask for), each about 45 CPU s alone and about 60 CPU s with eight runs sharing the machine.
+The whole sign-off (`signoff run` on each configuration in signoff/, faults included) is aimed at 30 minutes of wall time on 8 cores and 100 CPU minutes in all, so that it also lands on a machine with 2 cores. The wall time is met. The CPU aim is missed in every run with the generator's three leaves extracted: `.ci/run` in a fresh clone took 114.7 CPU minutes (20.1 minutes of wall time) on commit af03596 and 104.9 (18.5 minutes) on c4e48a1, with the same figures. With only expcore extracted it was met in some runs and not in others, with every figure the same: 106.9 CPU minutes (16.9 minutes of wall time) on commit b08717d, 82.0 on 0772bff, 77.3 on d8069b2 and 95.2 on 10d17de, and a local `signoff run` of both configurations took 129.5 (20.0 minutes). The machine's speed moves the whole run by up to a third. The calibration transients are the largest part: 51 of them (the nominal die and 16 mismatch seeds at each corner, which the locked rows ask for), each about 45 CPU s alone and about 60 CPU s with eight runs sharing the machine.
 
 | Attempt | Change | CPU minutes, both configurations | Kept |
 |---|---|---|---|
