@@ -127,15 +127,20 @@ xo out_cas load_bp AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd
 xoc OUT load_bpc out_cas AVDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four unit cascodes
 
 * compensate, open during calibration
+* Above the zero the loop gain flattens at about gm1 (Rz + Rsw - 1/gm6) times the
+* converter's gain, so the switch counts as part of Rz. A minimum switch sat near
+* threshold at OUT's 0.8 V at ss_cold, swung from 4 to 90 kOhm over the mismatch
+* seeds and lifted that plateau above unity on some dice. The lvt switch stays
+* under 2 kOhm.
 xcc1 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ half of Cc, 4.6 pF in all for the 35 kOhm converter
 xcc2 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ half of Cc
-xrz1 comp rz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling resistor, five segments for 1.5/gm of xm6
-xrz2 rz1 rz2 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
-xrz3 rz2 rz3 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
-xrz4 rz3 rz4 AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
-xrz5 rz4 comp_sw AVSS sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling segment
-xcsw_n comp_sw calb OUT AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, adds to the nulling resistor
-xcsw_p comp_sw CAL OUT AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate
+xrz1 comp rz1 AVSS sky130_fd_pr__res_high_po w=0.35 l=17 $ nulling resistor, five segments for 1.05 to 1.35/gm of xm6 over the corners
+xrz2 rz1 rz2 AVSS sky130_fd_pr__res_high_po w=0.35 l=17 $ nulling segment
+xrz3 rz2 rz3 AVSS sky130_fd_pr__res_high_po w=0.35 l=17 $ nulling segment
+xrz4 rz3 rz4 AVSS sky130_fd_pr__res_high_po w=0.35 l=17 $ nulling segment
+xrz5 rz4 comp_sw AVSS sky130_fd_pr__res_high_po w=0.35 l=17 $ nulling segment
+xcsw_n comp_sw calb OUT AVSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gate, lvt for overdrive at OUT's level with body effect
+xcsw_p comp_sw CAL OUT AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gate, conducts when OUT rises toward AVDD
 
 * hold the Miller capacitor's output plate at the converter's precharge in reset
 * When CAL falls the capacitor takes OUT with it, so OUT starts at the gate
@@ -160,5 +165,16 @@ xdi_p decide detect AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 xdi_n decide detect AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long device
 xoi_p OCMP decide AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ output inverter
 xoi_n OCMP decide AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
+
+* hold the non-inverting input
+* The pair's 5 pF of Cgs couples VSRC into VGEN through the shared sources. Near
+* the loop's crossing at ff_hot VGEN moved with VSRC at -11 dB, which cost 9 degrees
+* of phase margin without these plates. They sit on INP so that both gates stay
+* symmetric during calibration, and last in the file so that the mismatch draws
+* of the devices above keep their order.
+xcin1 INP AVSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ quarter of 9.2 pF on VGEN, with the divider's 10 pF
+xcin2 INP AVSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ quarter
+xcin3 INP AVSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ quarter
+xcin4 INP AVSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ quarter
 
 .ends opamp

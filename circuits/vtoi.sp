@@ -29,8 +29,10 @@ xrs    VSRC AVSS AVSS sky130_fd_pr__res_high_po w=1 l=104 $ 35 kOhm, about 5 uA 
 xlbn   lbn VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit
 xlbnc  lbp VBNC lbn AVSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 xlbp   lbp lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of one limiter unit
-xli    sp1 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13 $ thirteen units, short L for little gate charge
-xlo    sp2 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=26 $ twice the input side, so the drops match
+* mult matches m, so each array's mismatch is that of its summed units. With m alone
+* the thirteen units drew one unit's sigma and one die's limit fell below its top current.
+xli    sp1 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=13 mult=13 $ thirteen units, short L for little gate charge
+xlo    sp2 lbp AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=26 mult=26 $ twice the input side, so the drops match
 
 * tail mirror 1:2
 xp1    pd pd sp1 AVDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ diode, wide for a low VSG at 5 uA

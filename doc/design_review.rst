@@ -364,3 +364,21 @@ must keep.
      - Keep VGEN's bottom where it is with the narrower span of I1, or give the op-amp trim finer steps.
      - opamp_trimmed_offset, gainlin's vgen_bottom_mv and recovery_time at every corner. VGEN's bottom
        is still short of the aim of 0.25 dB a step at tt and ss_cold (signoff/pending, vgen_floor).
+
+Converter loop over the mismatch seeds
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - ss_cold, top of the span: the Miller switch's 4 to 90 kOhm lifted the loop gain's plateau above unity on two of 16 dice.
+     - fatal
+     - lvt switch, shorter Rz, 9.2 pF on VGEN.
+     - loop_gain_margin, loop_seeds_phase_margin, loop_seeds_gain_margin.

@@ -60,11 +60,20 @@ def parameters(words, where):
     return values
 
 
+def units(values):
+    """Copies of a device: m, or mult where m is absent.
+
+    A kit device given both carries mult only to scale its mismatch to the sum
+    of its m units, so the two are one count, not a product.
+    """
+    return values.get("m", values.get("mult", 1.0))
+
+
 def device_area(kind, values, where):
     for key in ("w", "l"):
         if key not in values:
             raise NetlistError(f"{where}: the device has no {key}=")
-    area = values["w"] * values["l"] * values.get("m", 1.0) * values.get("mult", 1.0)
+    area = values["w"] * values["l"] * units(values)
     if area <= 0:
         raise NetlistError(f"{where}: the device has no area")
     return area
@@ -106,7 +115,7 @@ def parse(text, source):
                 raise NetlistError(f"{where}: no area rule for {model}")
             current.areas[kind] += device_area(kind, values, where)
         else:
-            count = values.get("m", 1.0) * values.get("mult", 1.0)
+            count = units(values)
             current.children.append((model, count))
     if current is not None:
         raise NetlistError(f"{source}: {current.name} has no .ends")

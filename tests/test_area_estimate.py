@@ -32,6 +32,13 @@ def test_parent_adds_its_children_and_its_own_devices():
     assert uncounted == {"sky130_fd_sc_hd__inv_1"}
 
 
+def test_m_and_mult_together_count_once():
+    print("a kit device with m and mult of 13 is thirteen units")
+    text = ".subckt limiter A B AVDD\nxl A B AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=13 mult=13\n.ends limiter\n"
+    areas, _ = totals(parse(text, "limiter case"), "limiter")
+    assert areas["mos"] == pytest.approx(13.0)
+
+
 def test_drawn_area_is_the_factor_times_the_device_area():
     blocks = read_circuits([CASES / "area_case.sp"])
     rows, notes = table(blocks, factor=2.0)

@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), on 8 cores, run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+The figures below come from one `signoff run` of signoff/oroagc.toml on the revision that mended the converter loop, and of the three leaf configurations (expcore, expdiv and expctl, which that revision does not change) run by `.ci/run` in a fresh clone of af03596, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -22,16 +22,16 @@ The figures below come from one `signoff run` of each configuration in signoff/ 
 | db_linearity | at most 1.0 dB | 0.581 | 0.94 | 0.564 | schematic, generator extracted |
 | range_40db | at least 40 dB (stretch) | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, generator extracted |
-| imbalance_trimmed | -4 to 4 % | -1.089 to 0.7961 (16 seeds) | -1.183 to 0.5649 (16 seeds) | -1.238 to 0.8749 (16 seeds) | schematic, generator extracted |
-| imbalance_untrimmed | printed (stretch) | -5.506 to 4.76 (16 seeds) | -5.821 to 4.493 (16 seeds) | -5.093 to 4.82 (16 seeds) | schematic, generator extracted |
-| psrr_1k | at least 40 dB | 86.01 to 122.4 (16 seeds) |  |  | schematic, generator extracted |
-| psrr_100k | at least 30 dB | 61.08 to 92.34 (16 seeds) |  |  | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.597 to 0.9694 (16 seeds) | -1.181 to 0.6693 (16 seeds) | -1.235 to 1.28 (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.507 to 4.76 (16 seeds) | -5.824 to 4.493 (16 seeds) | -5.094 to 4.82 (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 81.94 to 114.6 (16 seeds) |  |  | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 55.2 to 89.2 (16 seeds) |  |  | schematic, generator extracted |
 | bandwidth | at least 100 kHz | 505.3 | 456.2 | 574.5 | schematic, generator extracted |
-| supply_current | at most 80 uA | 66.98 |  |  | schematic, generator extracted |
-| function_typical | at least 30 dB | 35.32 |  |  | schematic, generator extracted |
-| function | at least 30 dB | 35.32 | 37.68 | 30.99 | schematic, generator extracted |
-| loop_stability | at least 60 deg | 72.4 | 89.73 | 64.18 | schematic, generator extracted |
-| startup | at most 20 us | 14.99 | 17.88 | 12.46 | schematic, generator extracted |
+| supply_current | at most 80 uA | 67.07 |  |  | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.31 |  |  | schematic, generator extracted |
+| function | at least 30 dB | 35.31 | 37.6 | 31 | schematic, generator extracted |
+| loop_stability | at least 60 deg | 72.54 | 78.36 | 66.43 | schematic, generator extracted |
+| startup | at most 20 us | 14.66 | 17.31 | 12.24 | schematic, generator extracted |
 | model_agreement | at most 0.5 dB | 0.1399 | 0.2278 | 0.1545 | model against schematic, generator extracted |
 | thd_model | at most -40 dBc (stretch) | -78.36 | -77.95 | -78.93 | model |
 | sar_bench | at most 0 | 0 |  |  | RTL |
@@ -41,18 +41,21 @@ The figures below come from one `signoff run` of each configuration in signoff/ 
 | sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
 | control_monotonic | at least 1 | 1 | 1 | 1 | schematic, generator extracted |
 | control_supply_current | at most 80 uA | 77.04 | 75.84 | 76.94 | schematic, generator extracted |
-| mode_change | -0.3 to 0.3 % | 0.04095 | 0.009181 | 0.1567 | schematic, generator extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -47.38 to 35.98 (16 seeds) | -35.64 to 62.34 (16 seeds) | -59.29 to 43.26 (16 seeds) | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.04095 | 0.00918 | 0.1567 | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -32.71 to 36.47 (16 seeds) | -19.79 to 61.86 (16 seeds) | -32.37 to 25.6 (16 seeds) | schematic, generator extracted |
+| loop_gain_margin | at least 6 dB | 12.81 | 10.23 | 13.53 | schematic, generator extracted |
+| loop_seeds_phase_margin | at least 60 deg | 70.1 to 89.55 (16 seeds) | 75.46 to 80.76 (16 seeds) | 64.57 to 89.3 (16 seeds) | schematic, generator extracted |
+| loop_seeds_gain_margin | at least 6 dB | 11.79 to 24.2 (16 seeds) | 9.21 to 12.15 (16 seeds) | 13.01 to 22.04 (16 seeds) | schematic, generator extracted |
 | follower_stability | at least 60 deg | 69.01 | 71.25 | 66.82 | schematic, generator extracted |
-| shifter_margin | at least 60 deg | 86.11 | 94.91 | 76.77 | schematic, generator extracted |
-| return_margin | at least 60 deg | 69.3 | 69.55 | 69.82 | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 86.1 | 94.91 | 76.77 | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.31 | 69.55 | 69.83 | schematic, generator extracted |
 | shifter_stability | at most 1.0 dB | 0.06953 | 0 | 0.3566 | schematic, generator extracted |
 | return_stability | at most 0.8 | 0.3943 | 0.387 | 0.3918 | schematic, generator extracted |
 | m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2954 | schematic, generator extracted |
 | m4_headroom | at least 0.18 V | 0.3046 | 0.3127 | 0.2815 | schematic, generator extracted |
 | sink_headroom | at least 0.33 V | 0.5866 | 0.4022 | 0.7878 | schematic, generator extracted |
-| recovery_time | at most 10 us | 25.5 | 29.61 | 26.59 | schematic, generator extracted |
-| whole_gain_top | 20 to 30 dB | 22.12 | 22.19 | 21.52 | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.76 | 30.62 | 29.09 | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 22.11 | 21.52 | schematic, generator extracted |
 | whole_gain_bottom | -25 to -5 dB | -13.2 | -15.49 | -9.479 | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 |  |  | routed SAR |
 | noise_1k_top | printed (stretch) | 24.81 | 24.44 | 25.45 | schematic, generator extracted |
@@ -81,13 +84,15 @@ Each drawn leaf of the generator on its own, from its extracted layout, in its o
 
 Each leaf passes signoff's DRC, netgen LVS and extraction: expcore is 331 x 407 um (134,670 um2, 112 devices), expdiv 229 x 126 um (28,814 um2, 53 devices) and expctl 71 x 122 um (8,572 um2, 34 devices). Each configuration has planted faults, each caught in the run above. In expcore, trim_lsb_on_dump (the LSB trim unit's drain drawn on AVSS) fails LVS. In expdiv, divider_replica_on_avss (the threshold replica's source drawn on AVSS) fails LVS, and divider_tap_one_unit_low (the replica returned one divider unit below the tap, in layout and schematic) fails divider_law. In expctl, expctl_clamp_well_on_avdd (the high clamp's well drawn on AVDD) fails LVS, and expctl_hold_gate_on_calb (the hold switch's NMOS gate on CAL's complement, in layout and schematic) fails cal_hold. The whole IP has three planted faults: return_to_avss (R's return loses its VGEN/2 term, in the schematic and the drawn divider) fails db_linearity, trim_word_reversed (the trim word reaches the core LSB first) fails model_k_balance, and sar_one_decision_short (the search stops one decision short) fails sar_bench.
 
-The open rows are opamp_trimmed_offset (one die at ss_cold ends at 62.34 uV, 0.34 uV past the limit of one trim step), recovery_time (25.5 to 29.6 us against 10 us) and the stretch row range_40db, each with its attempts under doc/attempts. VGEN at the bottom of the span is 1.87 mV at tt, 1.27 mV at ss_cold and 3.29 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step moves the bottom gain by 0.28, 0.41 and 0.16 dB, against an aim of 0.25 dB.
+The open rows are recovery_time (25.8 to 30.6 us against 10 us) and the stretch row range_40db, each with its attempts under doc/attempts. VGEN at the bottom of the span is 1.87 mV at tt, 1.27 mV at ss_cold and 3.29 mV at ff_hot (gainlin.vgen_bottom_mv), so one op-amp trim step moves the bottom gain by 0.28, 0.41 and 0.16 dB, against an aim of 0.25 dB.
+
+The converter loop's rows come from Tian's two-injection method at VSRC, the op-amp's inverting input, so both sides of the break keep their loads. The phase margin is read at the last unity crossing, so a loop gain that rises back above unity after its first crossing fails. loop_stability and loop_gain_margin take the nominal die at both ends of the span, and the loopseeds bench takes the top of the span on the 16 seeds with both trim words at mid code. Where a die's converter sits at its current limit at the top of the span, its loop has no gain there, so that bench steps the control down by 5 mV at a time until the loop gain at 1 Hz exceeds 40 dB and measures there, and says so in its log. In the run above this happened on two dice at ff_hot (seeds 4 and 14, 5 and 15 mV lower).
 
 ![Generator layout](doc/generator_layout.png)
 
 ![Gain against control](doc/gain_vs_control.png)
 
-The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners. The plots were last drawn from the circuits and benches of af03596.
+The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners. The plots were last drawn from the circuits and benches of the revision that mended the converter loop.
 
 ### Run time
 
@@ -157,7 +162,7 @@ make test    # the tests, then the model and signoff run on signoff/expcore.toml
 | model/ | The Verilog-A model of the gain path (`make model` builds build/oroagc.osdi with OpenVAF) |
 | flow/ | The SAR's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks and the command benches (gainlin, model, recovery, fvfloop, and the SAR's sar_tb, sar_reset and sar_flow) |
-| oroagc/ | Measurement code: the dB-linearity extractor, the tone fit, the model's fits and the shared testbench sources |
+| oroagc/ | Measurement code: the dB-linearity extractor, the tone fit, the loop-margin extractor, the model's fits and the shared testbench sources |
 | signoff/ | The configurations (oroagc.toml of kind models, and expcore.toml, expdiv.toml and expctl.toml of kind analog, the last two with the corners of leaf_corners.toml), the locked limits and the pending list |
 | tests/ | pytest tests, their cases, the SAR's SystemVerilog testbenches (tests/sar) and the planted faults |
 | scripts/ | Plots, the seeds and crossings records and the results table |

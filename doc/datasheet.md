@@ -13,7 +13,7 @@ oroagc is a variable-gain amplifier whose gain in dB is linear in a control volt
 
 ## Where the figures come from
 
-Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the tables' View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
+Unless a figure says otherwise, it comes from one `signoff run` of signoff/oroagc.toml on the revision that mended the converter loop, and of the three leaf configurations (expcore, expdiv and expctl, which that revision does not change) run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the tables' View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
 
 The three corners are:
 
@@ -64,16 +64,16 @@ The tables are made by scripts/results_table.py with --characteristics from the 
 | db_linearity | at most 1.0 dB | 0.564 | 0.581 | 0.94 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | range_40db | at least 40 dB (stretch) | 30.88 | 35.05 | 37.58 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| imbalance_trimmed | -4 to 4 % | -1.238 | -1.089 to 0.7961 | 0.8749 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
-| imbalance_untrimmed | printed (stretch) | -5.821 | -5.506 to 4.76 | 4.82 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
-| psrr_1k | at least 40 dB | 86.01 | 86.01 to 122.4 | 122.4 | tt (16 seeds) | schematic, generator extracted |
-| psrr_100k | at least 30 dB | 61.08 | 61.08 to 92.34 | 92.34 | tt (16 seeds) | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.597 | -1.597 to 0.9694 | 1.28 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.824 | -5.507 to 4.76 | 4.82 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 81.94 | 81.94 to 114.6 | 114.6 | tt (16 seeds) | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 55.2 | 55.2 to 89.2 | 89.2 | tt (16 seeds) | schematic, generator extracted |
 | bandwidth | at least 100 kHz | 456.2 | 505.3 | 574.5 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| supply_current | at most 80 uA | 66.98 | 66.98 | 66.98 | tt | schematic, generator extracted |
-| function_typical | at least 30 dB | 35.32 | 35.32 | 35.32 | tt | schematic, generator extracted |
-| function | at least 30 dB | 30.99 | 35.32 | 37.68 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| loop_stability | at least 60 deg | 64.18 | 72.4 | 89.73 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| startup | at most 20 us | 12.46 | 14.99 | 17.88 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| supply_current | at most 80 uA | 67.07 | 67.07 | 67.07 | tt | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.31 | 35.31 | 35.31 | tt | schematic, generator extracted |
+| function | at least 30 dB | 31 | 35.31 | 37.6 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| loop_stability | at least 60 deg | 66.43 | 72.54 | 78.36 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| startup | at most 20 us | 12.24 | 14.66 | 17.31 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | model_agreement | at most 0.5 dB | 0.1399 | 0.1399 | 0.2278 | tt, ss_cold, ff_hot | model against schematic, generator extracted |
 | thd_model | at most -40 dBc (stretch) | -78.93 | -78.36 | -77.95 | tt, ss_cold, ff_hot | model |
 | sar_bench | at most 0 | 0 | 0 | 0 | tt | RTL |
@@ -83,18 +83,21 @@ The tables are made by scripts/results_table.py with --characteristics from the 
 | sar_hold | at least 0 ns | 0.123 | 0.123 | 0.123 | tt | routed SAR |
 | control_monotonic | at least 1 | 1 | 1 | 1 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | control_supply_current | at most 80 uA | 75.84 | 77.04 | 77.04 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| mode_change | -0.3 to 0.3 % | 0.009181 | 0.04095 | 0.1567 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -59.29 | -47.38 to 35.98 | 62.34 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.00918 | 0.04095 | 0.1567 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -32.71 | -32.71 to 36.47 | 61.86 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| loop_gain_margin | at least 6 dB | 10.23 | 12.81 | 13.53 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| loop_seeds_phase_margin | at least 60 deg | 64.57 | 70.1 to 89.55 | 89.55 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
+| loop_seeds_gain_margin | at least 6 dB | 9.21 | 11.79 to 24.2 | 24.2 | tt, ss_cold, ff_hot (16 seeds) | schematic, generator extracted |
 | follower_stability | at least 60 deg | 66.82 | 69.01 | 71.25 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| shifter_margin | at least 60 deg | 76.77 | 86.11 | 94.91 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| return_margin | at least 60 deg | 69.3 | 69.3 | 69.82 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 76.77 | 86.1 | 94.91 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.31 | 69.31 | 69.83 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | shifter_stability | at most 1.0 dB | 0 | 0.06953 | 0.3566 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | return_stability | at most 0.8 | 0.387 | 0.3943 | 0.3943 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | m3_headroom | at least 0.25 V | 0.2954 | 0.3351 | 0.3595 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | m4_headroom | at least 0.18 V | 0.2815 | 0.3046 | 0.3127 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | sink_headroom | at least 0.33 V | 0.4022 | 0.5866 | 0.7878 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| recovery_time | at most 10 us | 25.5 | 25.5 | 29.61 | tt, ss_cold, ff_hot | schematic, generator extracted |
-| whole_gain_top | 20 to 30 dB | 21.52 | 22.12 | 22.19 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.76 | 25.76 | 30.62 | tt, ss_cold, ff_hot | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 21.52 | 22.12 | 22.12 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | whole_gain_bottom | -25 to -5 dB | -15.49 | -13.2 | -9.479 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 | 4900 | 4900 | tt | routed SAR |
 | noise_1k_top | printed (stretch) | 24.44 | 24.81 | 25.45 | tt, ss_cold, ff_hot | schematic, generator extracted |
@@ -139,11 +142,15 @@ Past the span the gain keeps rising to its end value and then stays there as VCT
 
 The -3 dB bandwidth is 505.3 kHz at tt, 456.2 kHz at ss_cold and 574.5 kHz at ff_hot at the top of the span (bandwidth), and 449.9, 402.9 and 512.3 kHz at the bottom (bandwidth_bottom). It is set by the load resistors RL with the 2 pF load and the pair's own capacitance. The plot is from `make plot-response` (the bandwidth deck at tt, both words at mid code).
 
+## Converter loop
+
+The op-amp and the degenerated device form a loop whose gain is highest at the top of the span. Its gain is measured by Tian's two-injection method at VSRC, so both sides of the break keep their loads, and its phase margin is read at the last unity crossing. On the nominal die the worse end of the span has 72.5, 78.4 and 66.4 degrees at tt, ss_cold and ff_hot (loop_stability) and 12.8, 10.2 and 13.5 dB of gain margin (loop_gain_margin). Over the 16 seeds at the top of the span, with both words at mid code, the phase margin is at least 70.1, 75.5 and 64.6 degrees and the gain margin at least 11.8, 9.2 and 13.0 dB (loopseeds). Above the Miller zero the loop gain flattens at about gm1 (Rz + Rsw - 1/gm6) times the converter's gain, where Rsw is the switch that closes the Miller capacitor after calibration, so that switch is an lvt device that stays under 2 kOhm, and 9.2 pF on the op-amp's non-inverting input hold VGEN against the pair's coupling. A die whose converter sits at its current limit at the top of the span has no loop gain there, and the loopseeds bench then measures it 5 mV at a time lower, where it regulates (two dice at ff_hot, 5 and 15 mV).
+
 ## Supply rejection
 
 ![PSRR against frequency](psrr_vs_frequency.png)
 
-Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 86.0 dB or more at 1 kHz (psrr_1k) and 61.1 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, 224 to 283 dB over the plot's band.
+Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 81.9 dB or more at 1 kHz (psrr_1k) and 55.2 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, 224 to 283 dB over the plot's band.
 
 ## Noise
 
@@ -170,7 +177,7 @@ During reset CAL is high and both trim words are 10000. The hold switch ties the
 | Search started, STROBE in each low half cycle from here | 2nd rising edge | |
 | Decisions on GTRIM and OTRIM, MSB first | 3rd to 7th rising edge | |
 | DONE high, CAL low, words frozen | 8th rising edge | 7.50 us at every corner (cal_time) |
-| Gain within 0.5 dB of its final value at both span ends | | 25.5 us at tt, 29.6 us at ss_cold, 26.6 us at ff_hot (recovery_time, open) |
+| Gain within 0.5 dB of its final value at both span ends | | 25.8 us at tt, 30.6 us at ss_cold, 29.1 us at ff_hot (recovery_time, open) |
 
 Hold RST_N low for 20 us after AVDD is up. CLK may stop once DONE is high. The gain needs more time than DONE to settle (recovery_time in the table), because the converter loop at the bottom of the span is slow, so an AGC should start its loop at that time, not at DONE.
 
@@ -220,12 +227,12 @@ The generator's three leaves are drawn: expcore is 331 x 407 um (134,670 um2), e
 | Block | Device area (um2) | Estimated drawn area (um2) |
 |---|---|---|
 | bias | 442 | 3,315 |
-| opamp | 6,954 | 52,154 |
+| opamp | 11,573 | 86,801 |
 | vtoi | 327 | 2,454 |
 | gaincore | 2,584 | 19,380 |
 | comparator | 1,311 | 9,834 |
 
-With the drawn leaves and the SAR's die, the IP comes to about 264,000 um2, of which 87,100 um2 is the estimate for the blocks that are not drawn. These are estimates, not layouts: wiring between the blocks and the guard rings around them are not counted.
+With the drawn leaves and the SAR's die, the IP comes to about 299,000 um2, of which 121,800 um2 is the estimate for the blocks that are not drawn. These are estimates, not layouts: wiring between the blocks and the guard rings around them are not counted.
 
 ![Generator layout](generator_layout.png)
 
@@ -254,16 +261,16 @@ Every row of the specification and of the project, with its figure at each corne
 | db_linearity | at most 1.0 dB | 0.581 | 0.94 | 0.564 | schematic, generator extracted |
 | range_40db | at least 40 dB (stretch) | 35.05 | 37.58 | 30.88 | schematic, generator extracted |
 | cal_time | at most 10 us | 7.502 | 7.502 | 7.502 | schematic, generator extracted |
-| imbalance_trimmed | -4 to 4 % | -1.089 to 0.7961 (16 seeds) | -1.183 to 0.5649 (16 seeds) | -1.238 to 0.8749 (16 seeds) | schematic, generator extracted |
-| imbalance_untrimmed | printed (stretch) | -5.506 to 4.76 (16 seeds) | -5.821 to 4.493 (16 seeds) | -5.093 to 4.82 (16 seeds) | schematic, generator extracted |
-| psrr_1k | at least 40 dB | 86.01 to 122.4 (16 seeds) |  |  | schematic, generator extracted |
-| psrr_100k | at least 30 dB | 61.08 to 92.34 (16 seeds) |  |  | schematic, generator extracted |
+| imbalance_trimmed | -4 to 4 % | -1.597 to 0.9694 (16 seeds) | -1.181 to 0.6693 (16 seeds) | -1.235 to 1.28 (16 seeds) | schematic, generator extracted |
+| imbalance_untrimmed | printed (stretch) | -5.507 to 4.76 (16 seeds) | -5.824 to 4.493 (16 seeds) | -5.094 to 4.82 (16 seeds) | schematic, generator extracted |
+| psrr_1k | at least 40 dB | 81.94 to 114.6 (16 seeds) |  |  | schematic, generator extracted |
+| psrr_100k | at least 30 dB | 55.2 to 89.2 (16 seeds) |  |  | schematic, generator extracted |
 | bandwidth | at least 100 kHz | 505.3 | 456.2 | 574.5 | schematic, generator extracted |
-| supply_current | at most 80 uA | 66.98 |  |  | schematic, generator extracted |
-| function_typical | at least 30 dB | 35.32 |  |  | schematic, generator extracted |
-| function | at least 30 dB | 35.32 | 37.68 | 30.99 | schematic, generator extracted |
-| loop_stability | at least 60 deg | 72.4 | 89.73 | 64.18 | schematic, generator extracted |
-| startup | at most 20 us | 14.99 | 17.88 | 12.46 | schematic, generator extracted |
+| supply_current | at most 80 uA | 67.07 |  |  | schematic, generator extracted |
+| function_typical | at least 30 dB | 35.31 |  |  | schematic, generator extracted |
+| function | at least 30 dB | 35.31 | 37.6 | 31 | schematic, generator extracted |
+| loop_stability | at least 60 deg | 72.54 | 78.36 | 66.43 | schematic, generator extracted |
+| startup | at most 20 us | 14.66 | 17.31 | 12.24 | schematic, generator extracted |
 | model_agreement | at most 0.5 dB | 0.1399 | 0.2278 | 0.1545 | model against schematic, generator extracted |
 | thd_model | at most -40 dBc (stretch) | -78.36 | -77.95 | -78.93 | model |
 | sar_bench | at most 0 | 0 |  |  | RTL |
@@ -273,18 +280,21 @@ Every row of the specification and of the project, with its figure at each corne
 | sar_hold | at least 0 ns | 0.123 |  |  | routed SAR |
 | control_monotonic | at least 1 | 1 | 1 | 1 | schematic, generator extracted |
 | control_supply_current | at most 80 uA | 77.04 | 75.84 | 76.94 | schematic, generator extracted |
-| mode_change | -0.3 to 0.3 % | 0.04095 | 0.009181 | 0.1567 | schematic, generator extracted |
-| opamp_trimmed_offset | -62 to 62 uV | -47.38 to 35.98 (16 seeds) | -35.64 to 62.34 (16 seeds) | -59.29 to 43.26 (16 seeds) | schematic, generator extracted |
+| mode_change | -0.3 to 0.3 % | 0.04095 | 0.00918 | 0.1567 | schematic, generator extracted |
+| opamp_trimmed_offset | -62 to 62 uV | -32.71 to 36.47 (16 seeds) | -19.79 to 61.86 (16 seeds) | -32.37 to 25.6 (16 seeds) | schematic, generator extracted |
+| loop_gain_margin | at least 6 dB | 12.81 | 10.23 | 13.53 | schematic, generator extracted |
+| loop_seeds_phase_margin | at least 60 deg | 70.1 to 89.55 (16 seeds) | 75.46 to 80.76 (16 seeds) | 64.57 to 89.3 (16 seeds) | schematic, generator extracted |
+| loop_seeds_gain_margin | at least 6 dB | 11.79 to 24.2 (16 seeds) | 9.21 to 12.15 (16 seeds) | 13.01 to 22.04 (16 seeds) | schematic, generator extracted |
 | follower_stability | at least 60 deg | 69.01 | 71.25 | 66.82 | schematic, generator extracted |
-| shifter_margin | at least 60 deg | 86.11 | 94.91 | 76.77 | schematic, generator extracted |
-| return_margin | at least 60 deg | 69.3 | 69.55 | 69.82 | schematic, generator extracted |
+| shifter_margin | at least 60 deg | 86.1 | 94.91 | 76.77 | schematic, generator extracted |
+| return_margin | at least 60 deg | 69.31 | 69.55 | 69.83 | schematic, generator extracted |
 | shifter_stability | at most 1.0 dB | 0.06953 | 0 | 0.3566 | schematic, generator extracted |
 | return_stability | at most 0.8 | 0.3943 | 0.387 | 0.3918 | schematic, generator extracted |
 | m3_headroom | at least 0.25 V | 0.3351 | 0.3595 | 0.2954 | schematic, generator extracted |
 | m4_headroom | at least 0.18 V | 0.3046 | 0.3127 | 0.2815 | schematic, generator extracted |
 | sink_headroom | at least 0.33 V | 0.5866 | 0.4022 | 0.7878 | schematic, generator extracted |
-| recovery_time | at most 10 us | 25.5 | 29.61 | 26.59 | schematic, generator extracted |
-| whole_gain_top | 20 to 30 dB | 22.12 | 22.19 | 21.52 | schematic, generator extracted |
+| recovery_time | at most 10 us | 25.76 | 30.62 | 29.09 | schematic, generator extracted |
+| whole_gain_top | 20 to 30 dB | 22.12 | 22.11 | 21.52 | schematic, generator extracted |
 | whole_gain_bottom | -25 to -5 dB | -13.2 | -15.49 | -9.479 | schematic, generator extracted |
 | sar_area | printed (stretch) | 4900 |  |  | routed SAR |
 | noise_1k_top | printed (stretch) | 24.81 | 24.44 | 25.45 | schematic, generator extracted |
@@ -305,15 +315,14 @@ Every row that is not met and every part of the specification that is not built 
 
 | Item | Reason |
 |---|---|
-| oroagc:spec:opamp_trimmed_offset | 62.34 uV on ss_cold seed 9 against +-62 uV (48 values from -59.29 to 62.34) in a fresh-clone .ci/run with the three generator leaves extracted; the extracted leaves draw their own mismatch, so the seeds are other dice than before, and the worst die is 0.34 uV past the limit; three attempts are recorded in doc/attempts/opamp-trimmed-offset.md |
-| oroagc:spec:recovery_time | 29.6 us at ss_cold (25.5 at tt, 26.6 at ff_hot) against 10 us with the generator extracted; the converter loop crosses unity near 25 kHz at the bottom of the span; three attempts are recorded in doc/attempts/recovery-time.md |
+| oroagc:spec:recovery_time | 30.6 us at ss_cold (25.8 at tt, 29.1 at ff_hot) against 10 us with the generator extracted; the converter loop crosses unity near 20 to 40 kHz at the bottom of the span; the 9.2 pF that now holds VGEN adds about 2.4 us at ff_hot; three attempts are recorded in doc/attempts/recovery-time.md |
 | vgen_floor | one 62 uV op-amp trim step moves the bottom gain by 0.28 dB at tt and 0.41 dB at ss_cold (0.16 at ff_hot) against 0.25 dB; VGEN at the bottom is 1.87, 1.27 and 3.29 mV in the fresh-clone run with the generator extracted, held down by M5's triode edge at the top of the span; four attempts are recorded in doc/attempts/vgen-floor.md |
 | core_wire_loads | the estimated wire loads of oroagc_core stay on the nets between blocks (VGEN, VSRC, OPOUT, TAIL, the outputs, ISNA, ISNB, VCREF, VBN, VBP), because the blocks are not placed together; the three generator leaves' own nets are extracted, and the other blocks are simulated from their schematics with junction areas |
 | range_40db | stretch row, not met: 30.9 dB at ff_hot (35.1 at tt, 37.6 at ss_cold) against 40 dB with the generator extracted; printed, gates nothing |
 | gainlin_seeds | make seeds (doc/seeds.md): 1 of 16 seeds at tt misses the line error, 1.18 dB on seed 13; range and maximum gain hold on every seed |
 | crossing_ff_cold | make crossings (doc/crossings.md): db_linearity 1.50 dB at ff, 1.9 V, 0 C; at the top of the span VGEN is 192 mV and the converter reaches its current limit (VSRC 176 mV, op-amp output at AVDD), so the top gain compresses; the tail follows 1/(beta5 R Rs) and the fast, low-resistor crossings reach the limit; not mended and not yet a row |
 | crossing_ss_hot | make crossings: m3_headroom 0.219 V against 0.25 V at ss, 1.7 V, 70 C; not mended and not yet a row |
-| crossing_ss_rc_low | make crossings: the loop bench finds no unity crossing at the top of the span at ss_rc_low, ff_cold and ff_hot_lv, where VGEN is 181 to 192 mV and the converter sits at its current limit or the op-amp output within 25 mV of AVDD, so the loop has no gain there; the bottom of the span has 88 degrees at all three; not mended |
+| crossing_ss_rc_low | signoff sim loop at the six crossings, this revision: at the top of the span at ss_rc_low and ff_cold the converter sits at its current limit, so the loop has no gain there; the bench measures those ends 15 and 5 mV lower, where the loop regulates, with at least 65 degrees and 13 dB; the limit itself is not mended (doc/crossings.md is from an older revision) |
 | ci_cpu_time | .ci/run in a fresh clone of af03596, with the generator's three leaves extracted, took 20.1 minutes of wall time and 114.7 CPU minutes on 8 cores, past the aim of 100, and 18.5 and 104.9 on c4e48a1 with the same figures; the 51 calibration transients take 55 CPU minutes of it (65 CPU s a run with eight at once); earlier commits took 77.3 to 106.9 with only expcore extracted, and the machine's speed moves every run by up to a third; eight attempts are recorded in doc/attempts/ci-cpu-time.md |
 | output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |
 | strobe_gating_check | STROBE is a clock gated in logic (searching and not CLK); OpenSTA infers no clock-gating check on that gate, so the flow's slacks do not cover it; one routed run, read by hand, had the enable settle about 0.5 ns before the clock edge at the fast corner; no row checks it |

@@ -14,3 +14,5 @@ In the first cut every die, the nominal one too, was left about -180 uV off. Whe
 After attempt 1 the residual sat between -62 and 0 uV on most dice, because a binary search ends on the code just below its trip point. Attempt 2 moves a quarter-microamp tail unit by one segment of the source string between CAL and operation, which shifts the trip point by half a step and centres the residual on zero. At ff_hot the delay was only 28 ns, stage1 was still 1.4 to 3.2 mV off when the stage reset opened, and every die ended about 45 uV low.
 
 Attempt 3 doubles the delay's capacitor, so the stage reset opens about 49 ns after STROBE at ff_hot. At ff_hot 15 of 16 dice then lie between -54.7 and 9.0 uV. The residual still leans with the corner, low at ff_hot and high at ss_cold (59.1 uV on the worst die there, 3 uV inside the limit), and the cause of that lean has not been found. The die that misses, seed 15 at -86.3 uV, ends at OTRIM 11111: its offset lies beyond the ±1 mV of the trim, so no decision can mend it. Bringing every die inside the trim needs a smaller offset spread, which means a longer mirror load in the first stage (its pole then moves toward the converter loop's crossing) or a larger input pair. Neither is built.
+
+The row is met since the revision that mended the converter loop's gain plateau (the note on the converter loop), with 48 values from -32.71 to 61.86 uV in its `signoff run`. Nothing in that revision aimed at the offset. The op-amp's dice are the same as before it, and the worst one, seed 9 at ss_cold, moved from 62.34 to 61.86 uV, 0.14 uV inside the limit, so the row still has almost no margin and the lean with the corner remains.
