@@ -65,6 +65,8 @@ The figures below come from one `signoff run` of signoff/oroagc.toml on the revi
 | bandwidth_bottom | printed (stretch) | 449.9 | 402.9 | 512.3 | schematic, generator extracted |
 | model_k_balance | -0.05 to 0.05 | 0.0006 | -0.0009 | 0.0106 | model fit to schematic, generator extracted |
 
+The psrr bench holds both trim words at mid code (10000), so psrr_1k and psrr_100k are not figures of a calibrated die. A die whose calibrated GTRIM puts the converter at its current limit at the top of the span rejects AVDD less, because its tail current then follows AVDD.
+
 Each drawn leaf of the generator on its own, from its extracted layout, in its own configuration. The core runs a 5-bit trim search on DC branch currents with its shifter inputs at an AVSS-referred zero. The divider's row is VGEN's largest departure from the ideal law at both span ends and zero with two bench currents into DA and DB. The control leaf's rows are VCP against VCREF during CAL with VCTL at either rail, and the clamp's two ends (VCP - VCREF in operation with VCTL at AVDD and at AVSS, in mV):
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
@@ -137,7 +139,7 @@ The whole IP's three planted faults took another 182 s of wall time (gainlin and
 | RST_N | input | Active-low reset. Calibration starts when it rises |
 | DONE | output | High once both trim words are frozen |
 
-Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past the span the gain goes on to its end value and stays there: at tt it is flat at 23.4 dB from about VCREF + 0.2 V up to AVDD and at -20.9 dB near AVSS, and it never falls as VCTL rises (ctlsweep bench). The clamp in expctl is soft and only limits the current that the control pin draws; the gain's ends come from the quad and the converter's limit. The datasheet (doc/datasheet.md) gives the characteristics, the plots and the calibration sequence. Hold RST_N low for 20 us after AVDD is up. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
+Drive VCTL from a source referred to AVSS (a DAC or a hold capacitor), and read VCREF as its zero. Past the span the gain goes on to its end value and stays there: at tt it is flat at 23.4 dB from about VCREF + 0.2 V up to AVDD and at -20.9 dB near AVSS, and it never falls as VCTL rises (ctlsweep bench). The clamp in expctl is soft and only limits the current that the control pin draws; the gain's ends come from the quad and the converter's limit. The datasheet (doc/datasheet.md) gives the characteristics, the plots and the calibration sequence. Hold RST_N low for at least 20 us, after AVDD is up and at every later reset. A shorter reset while the IP runs can end the calibration with the branch imbalance outside +-4 %, because the hold switch has not yet brought the control side to zero. Calibration ends about 7.5 us after RST_N rises, and CLK may stop once DONE is high.
 
 ## Set-up and commands
 

@@ -51,7 +51,7 @@ The specification's ranges also include the crossings of these (fast at 0 C and 
 | Load on each output | | 2 | | pF |
 | Control span, VCTL - VCREF | -0.15 | | 0.15 | V |
 | CLK | | 1 | | MHz |
-| RST_N low after AVDD is up | 20 | | | us |
+| RST_N low, after AVDD is up and at every later reset | 20 | | | us |
 
 ## Characteristics
 
@@ -107,6 +107,8 @@ The tables are made by scripts/results_table.py with --characteristics from the 
 | bandwidth_bottom | printed (stretch) | 402.9 | 449.9 | 512.3 | tt, ss_cold, ff_hot | schematic, generator extracted |
 | model_k_balance | -0.05 to 0.05 | -0.0009 | 0.0006 | 0.0106 | tt, ss_cold, ff_hot | model fit to schematic, generator extracted |
 
+The psrr bench holds both trim words at mid code (10000), so psrr_1k and psrr_100k are not figures of a calibrated die. A die whose calibrated GTRIM puts the converter at its current limit at the top of the span rejects AVDD less, because its tail current then follows AVDD.
+
 Each drawn leaf of the generator on its own, from its extracted layout. The core runs a 5-bit trim search on DC branch currents with both shifter inputs at an AVSS-referred zero. The divider's row is VGEN's largest departure from the ideal law at both span ends and zero, with two bench currents into DA and DB. The control leaf's rows are VCP against VCREF during CAL with VCTL at either rail (cal_hold), and VCP - VCREF in operation with VCTL at AVDD and at AVSS (clamp_high, clamp_low, in mV):
 
 | Row | Limit | Min | Typ | Max | Corners | View |
@@ -150,7 +152,7 @@ The op-amp and the degenerated device form a loop whose gain is highest at the t
 
 ![PSRR against frequency](psrr_vs_frequency.png)
 
-Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 81.9 dB or more at 1 kHz (psrr_1k) and 55.2 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, 224 to 283 dB over the plot's band.
+Supply ripple reaches the output only through the tail current, and then only differentially through the mismatch of the pair and the loads, because the loads return to AVSS and VGEN and the control are referred to AVSS. The differential PSRR from AVDD at the top of the span over the 16 mismatch seeds at tt is 81.9 dB or more at 1 kHz (psrr_1k) and 55.2 dB or more at 100 kHz (psrr_100k), against 40 and 30 dB. The psrr bench holds both trim words at mid code (10000), so psrr_1k and psrr_100k are not figures of a calibrated die. A die whose calibrated GTRIM puts the converter at its current limit at the top of the span rejects AVDD less, because its tail current then follows AVDD. The plot shows the worst seed's curve, from `make plot-psrr`. The nominal die has no mismatch, so its PSRR is the solver's floor, 224 to 283 dB over the plot's band.
 
 ## Noise
 
@@ -179,7 +181,7 @@ During reset CAL is high and both trim words are 10000. The hold switch ties the
 | DONE high, CAL low, words frozen | 8th rising edge | 7.50 us at every corner (cal_time) |
 | Gain within 0.5 dB of its final value at both span ends | | 25.8 us at tt, 30.6 us at ss_cold, 29.1 us at ff_hot (recovery_time, open) |
 
-Hold RST_N low for 20 us after AVDD is up. CLK may stop once DONE is high. The gain needs more time than DONE to settle (recovery_time in the table), because the converter loop at the bottom of the span is slow, so an AGC should start its loop at that time, not at DONE.
+Hold RST_N low for at least 20 us, after AVDD is up and at every later reset. A shorter reset while the IP runs can end the calibration with the branch imbalance outside +-4 %, because the hold switch has not yet brought the control side to zero. CLK may stop once DONE is high. The gain needs more time than DONE to settle (recovery_time in the table), because the converter loop at the bottom of the span is slow, so an AGC should start its loop at that time, not at DONE.
 
 ## Behavioural model
 
