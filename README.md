@@ -13,7 +13,7 @@ oroagc is a dB-linear variable-gain amplifier for the microphone AGC of a hearin
 
 ## Results
 
-The figures below come from one `signoff run` of signoff/oroagc.toml on the revision that mended the converter loop, and of the three leaf configurations (expcore, expdiv and expctl, which that revision does not change) run by `.ci/run` in a fresh clone of af03596, on 8 cores (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
+The figures below come from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), on 8 cores, run by `.ci/run` in a fresh clone of fdeb052 (build/signoff/NAME/spec/values.csv, turned into these tables by scripts/results_table.py). In the whole-IP configuration the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics with junction areas and estimated wire loads on the nets between blocks. The model rows compare the Verilog-A model, fitted at each corner, with the same transistor view. The SAR's rows come from its RTL, its synthesised netlist and its routed block. Rows with seeds give the range over the 16 seeds. Every row that is missed, and every row or part that is not built, stands in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum, with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -94,35 +94,36 @@ The converter loop's rows come from Tian's two-injection method at VSRC, the op-
 
 ![Gain against control](doc/gain_vs_control.png)
 
-The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners. The plots were last drawn from the circuits and benches of the revision that mended the converter loop.
+The plots of the datasheet are drawn by scripts under scripts/ (`make plots`, which runs its own `signoff sim` runs into build/plots). The gain plot shows the schematic, extracted and model views at the three corners. The plots were last drawn from the circuits and benches of 4c7dfb0, which fdeb052 leaves unchanged.
 
 ### Run time
 
-`.ci/run` in a fresh clone of commit af03596 (`make demo`, the tests, then `signoff run` on the four configurations, faults included) took 20.1 minutes of wall time and 114.7 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its figures are the ones in the tables above, to the last digit, and the same as those of the fresh-clone run of c4e48a1, the last commit before it to change a circuit, which took 18.5 minutes and 104.9 CPU minutes. The aim of 30 minutes of wall time holds. The aim of 100 CPU minutes does not, so it is listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md). The runs of earlier commits, with only expcore extracted, took 77.3 to 106.9 CPU minutes, and the machine's speed moves every run by up to a third.
+`.ci/run` in a fresh clone of commit fdeb052 (`make demo`, the tests, then `signoff run` on the four configurations, faults included) took 14.1 minutes of wall time and 78.8 CPU minutes on 8 cores (user and system from /usr/bin/time around `.ci/run`), with nothing else running. Its whole-IP figures are the same to the last digit as those of a `signoff run` of the same circuits in the working tree before that commit. The machine ran this time about 1.6 times faster than in the fresh-clone run of af03596 (a calibration transient took 39.8 s against 65.1 s), which took 114.7 CPU minutes with 48 fewer runs, so at that speed this run would take about 130 CPU minutes. The aim of 30 minutes of wall time holds. The aim of 100 CPU minutes held in this run but not at the slower speed, so it stays listed as open (ci_cpu_time, with its attempts in doc/attempts/ci-cpu-time.md).
 
-Wall time of the runs of each bench in the whole-IP run of the `.ci/run` of af03596, summed over its runs (each run is one ngspice or tool process at a time, so this is close to its CPU time):
+Wall time of the runs of each bench in the whole-IP run of the `.ci/run` of fdeb052, summed over its runs from the times of each run's first and last files (each run is one ngspice or tool process at a time, so this is close to its CPU time):
 
 | Bench | Runs | Seconds in all | Seconds a run |
 |---|---|---|---|
-| calibrate | 51 | 3318 | 65.1 |
-| recovery | 3 | 587 | 195.8 |
-| fvfloop | 3 | 449 | 149.7 |
-| gainlin | 3 | 289 | 96.3 |
-| psrr | 16 | 242 | 15.1 |
-| whole | 3 | 233 | 77.8 |
-| follower | 3 | 128 | 42.8 |
-| model | 3 | 120 | 40.2 |
-| startup | 3 | 115 | 38.3 |
-| noise | 3 | 83 | 27.8 |
-| sar_flow | 1 | 82 | 82.1 |
-| loop | 3 | 79 | 26.3 |
-| ctlsweep | 3 | 57 | 19.1 |
-| bandwidth | 3 | 51 | 16.9 |
-| modeshift | 3 | 35 | 11.6 |
-| sar_tb | 1 | 16 | 15.7 |
-| sar_reset | 1 | 10 | 9.7 |
+| calibrate | 51 | 2028 | 39.8 |
+| loopseeds | 48 | 429 | 8.9 |
+| recovery | 3 | 312 | 104.1 |
+| fvfloop | 3 | 270 | 89.8 |
+| gainlin | 3 | 206 | 68.8 |
+| psrr | 16 | 153 | 9.6 |
+| whole | 3 | 144 | 47.9 |
+| follower | 3 | 71 | 23.5 |
+| sar_flow | 1 | 67 | 67.0 |
+| model | 3 | 65 | 21.8 |
+| startup | 3 | 59 | 19.5 |
+| noise | 3 | 47 | 15.6 |
+| loop | 3 | 45 | 15.1 |
+| bandwidth | 3 | 44 | 14.7 |
+| ctlsweep | 3 | 33 | 10.9 |
+| modeshift | 3 | 20 | 6.6 |
+| sar_tb | 1 | 13 | 13.1 |
+| sar_reset | 1 | 9 | 8.7 |
 
-The whole IP's three planted faults took another 182 s of wall time (gainlin and the model bench at three corners, and sar_tb), and the three leaf configurations about 80 s in all, their faults included. gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from a revision before the held sweeps, with only expcore extracted.
+The whole IP's three planted faults took another 93 s of wall time (gainlin and the model bench at three corners, and sar_tb), and the three leaf configurations about 75 s in all, their faults included. gainlin, ctlsweep and the core's trim search sweep their control through held steps of one transient, since signoff runs ngspice in its HSPICE mode, in which every AC or DC point would start from a cold operating point with gmin stepping (doc/notes/source-stepping-false-points.md). `make seeds` (gainlin over 16 seeds at tt, written to doc/seeds.md) and `make crossings` (each block's shortest bench at six crossing corners, written to doc/crossings.md) stay out of CI for their run time; both records are from a revision before the held sweeps, with only expcore extracted.
 
 ## Using the IP
 

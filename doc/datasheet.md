@@ -13,7 +13,7 @@ oroagc is a variable-gain amplifier whose gain in dB is linear in a control volt
 
 ## Where the figures come from
 
-Unless a figure says otherwise, it comes from one `signoff run` of signoff/oroagc.toml on the revision that mended the converter loop, and of the three leaf configurations (expcore, expdiv and expctl, which that revision does not change) run by `.ci/run` in a fresh clone of af03596 (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the tables' View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
+Unless a figure says otherwise, it comes from one `signoff run` of each configuration in signoff/ (oroagc, expcore, expdiv and expctl), run by `.ci/run` in a fresh clone of fdeb052 (build/signoff/NAME/spec/values.csv). In the whole-IP runs the generator's three leaves (expctl, expcore and expdiv) are simulated from their extracted layouts (capacitance only), which the tables' View column calls "generator extracted", and the other analog blocks (bias, opamp, vtoi, gaincore and comparator) on transistors from their schematics, with junction areas and estimated wire loads on the nets between blocks. Figures marked model come from the Verilog-A model with the parameters that the model bench fits at the same corner. The SAR is co-simulated from its RTL.
 
 The three corners are:
 
@@ -325,6 +325,6 @@ Every row that is not met and every part of the specification that is not built 
 | crossing_ff_cold | make crossings (doc/crossings.md): db_linearity 1.50 dB at ff, 1.9 V, 0 C; at the top of the span VGEN is 192 mV and the converter reaches its current limit (VSRC 176 mV, op-amp output at AVDD), so the top gain compresses; the tail follows 1/(beta5 R Rs) and the fast, low-resistor crossings reach the limit; not mended and not yet a row |
 | crossing_ss_hot | make crossings: m3_headroom 0.219 V against 0.25 V at ss, 1.7 V, 70 C; not mended and not yet a row |
 | crossing_ss_rc_low | signoff sim loop at the six crossings, this revision: at the top of the span at ss_rc_low and ff_cold the converter sits at its current limit, so the loop has no gain there; the bench measures those ends 15 and 5 mV lower, where the loop regulates, with at least 65 degrees and 13 dB; the limit itself is not mended (doc/crossings.md is from an older revision) |
-| ci_cpu_time | .ci/run in a fresh clone of af03596, with the generator's three leaves extracted, took 20.1 minutes of wall time and 114.7 CPU minutes on 8 cores, past the aim of 100, and 18.5 and 104.9 on c4e48a1 with the same figures; the 51 calibration transients take 55 CPU minutes of it (65 CPU s a run with eight at once); earlier commits took 77.3 to 106.9 with only expcore extracted, and the machine's speed moves every run by up to a third; eight attempts are recorded in doc/attempts/ci-cpu-time.md |
+| ci_cpu_time | .ci/run in a fresh clone of fdeb052 took 14.1 minutes of wall time and 78.8 CPU minutes on 8 cores, under the aim of 100, but the machine ran about 1.6 times faster than for the fresh-clone run of af03596 (a calibration transient 39.8 s against 65.1 s), which took 114.7 CPU minutes with 48 fewer runs, so at that speed this run would take about 130; the 51 calibration transients are about 40 % of the CPU time and the loopseeds bench's 48 runs 9 %; eight attempts are recorded in doc/attempts/ci-cpu-time.md |
 | output_limits | the output level for -40 dBc, the output offset and the output common mode against gain (design review H3, H4) are not measured as rows; the datasheet states them only from the design's arithmetic |
 | strobe_gating_check | STROBE is a clock gated in logic (searching and not CLK); OpenSTA infers no clock-gating check on that gate, so the flow's slacks do not cover it; one routed run, read by hand, had the enable settle about 0.5 ns before the clock edge at the fast corner; no row checks it |

@@ -18,3 +18,5 @@ Attempts 1 and 3 to 7 are from `signoff sim` runs of the benches named, compared
 Attempt 8 is from ngspice runs on copies of the deck that a fresh-clone run wrote for the nominal die at tt, started with the kit's ngspice start file (hs mode, as under signoff), four or five runs at a time on 8 cores. It also measured where a calibration transient spends its time. The deck has 4,300 equations and 825 kit MOS instances (483 in the extracted expcore, 88 of them dummies with all four terminals on one net). Reading the netlist takes about 1.5 s under the hs mode. Of about 2,800 accepted timepoints, about 2,000 fall in the 6 us of decisions, about 150 at each clock edge, where the comparator's latch regenerates and the trim lines switch. The 10 us before release and the 16 us after DONE take about 20 and 10 points a microsecond.
 
 Meeting 100 CPU minutes needs a calibration transient that is about a third cheaper with the same decisions, for example a coarser model of the comparator's and op-amp's decision while the rest of the circuit is resolved as now, or fewer timepoints during the clock edges with a tolerance shown to keep every word. Neither is built.
+
+The fresh-clone `.ci/run` of fdeb052, which adds the loopseeds bench (48 runs, 429 s), took 14.1 minutes and 78.8 CPU minutes. Its calibration transients took 39.8 s a run against 65.1 s in the run of af03596 with the same deck, so the machine was about 1.6 times faster, and the aim is not taken as met.

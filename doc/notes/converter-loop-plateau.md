@@ -26,4 +26,4 @@ The loop is now measured by Tian's two-injection method between VSRC and the op-
 
 The same transients on seeds 5 and 7 at ss_cold ring down to under 2 uV peak to peak on VSRC. At the six crossing corners the nominal die keeps at least 65.1 degrees and 8.1 dB, the least at ss_rc_low and ff_rc_high. At ff_cold and ss_rc_low the converter sits at its current limit at the top of the span, and the loop is measured 5 and 15 mV lower.
 
-Figures in this note are from the schematic with the generator extracted, words at mid code. The "before" columns are from the loop and loopseeds benches of this revision run on the previous op-amp and converter (`signoff sim signoff/oroagc.toml loop --corner tt,ss_cold,ff_hot` and `... loopseeds --corner CORNER --samples 16` in a copy of the project with those two files restored). The "after" columns are from `signoff run signoff/oroagc.toml` on this revision (the results tables), and the crossings from `signoff sim signoff/oroagc.toml loop` at the six crossing corners. Rsw was read from the switch devices' gds at the loop's operating point. The transients were one-off decks, not kept in the project, made from the loopseeds runs of seeds 5 and 7: the loop closed, the control at the top of the span, and a 200 nA pulse of 300 ns into VSRC at 10 us.
+Figures in this note are from the schematic with the generator extracted, words at mid code. The "before" columns are from the loop and loopseeds benches of this revision run on the previous op-amp and converter (`signoff sim signoff/oroagc.toml loop --corner tt,ss_cold,ff_hot` and `... loopseeds --corner CORNER --samples 16` in a copy of the project with those two files restored). The "after" columns are from the `.ci/run` of fdeb052 in a fresh clone (the results tables), and the crossings from `signoff sim signoff/oroagc.toml loop` at the six crossing corners on 4c7dfb0. Rsw was read from the switch devices' gds at the loop's operating point. The transients were one-off decks, not kept in the project, made from the loopseeds runs of seeds 5 and 7: the loop closed, the control at the top of the span, and a 200 nA pulse of 300 ns into VSRC at 10 us.
